@@ -1,0 +1,62 @@
+lumen_core leg currents for array DNL and gain
+
+* ----------------------------------------------------------------------
+* dnl.sp  Leg currents with node and dump at the trip level
+* ----------------------------------------------------------------------
+
+* ---- Parameters ----------------------------------------------------------
+.param iref = 508p
+.param vtrip = 0.45
+
+* ---- Sources -------------------------------------------------------------
+Vdd     vdd      0       {vdd}
+Iref    iref     0       {iref}
+Cpin    iref     0       1p
+
+* node and dump held at the trip level, each through its own ammeter
+Vnode   node     0       {vtrip}
+Vdump   dump     0       {vtrip}
+Vaz     az       0       {vtrip}
+
+* select lines, all legs to dump
+Vrst    rst      0       0
+Vrstb   rst_b    0       {vdd}
+Vselh   selh     0       0
+Vselbh  selh_b   0       {vdd}
+Vsel0   sel0     0       0
+Vsel1   sel1     0       0
+Vsel2   sel2     0       0
+Vsel3   sel3     0       0
+Vsel4   sel4     0       0
+Vsel5   sel5     0       0
+Vselb0  sel_b0   0       {vdd}
+Vselb1  sel_b1   0       {vdd}
+Vselb2  sel_b2   0       {vdd}
+Vselb3  sel_b3   0       {vdd}
+Vselb4  sel_b4   0       {vdd}
+Vselb5  sel_b5   0       {vdd}
+
+* ---- Device under test ---------------------------------------------------
+Xcore   vdd 0 iref node az dump rst rst_b selh sel0 sel1 sel2 sel3 sel4 sel5
++       selh_b sel_b0 sel_b1 sel_b2 sel_b3 sel_b4 sel_b5  lumen_core
+
+* ---- Measures ------------------------------------------------------------
+.control
+op
+let high = v(vdd)
+let base = i(Vnode)
+set high = "$&high"
+set base = "$&base"
+
+* one leg at a time into the node, its pair to dump
+foreach leg h 0 1 2 3 4 5
+  alter vsel$leg dc = $high
+  alter vselb$leg dc = 0
+  op
+  let current = (i(Vnode) - $base) * 1e12
+  echo "leg{$leg}_pa = $&current"
+  alter vsel$leg dc = 0
+  alter vselb$leg dc = $high
+end
+.endc
+.end
