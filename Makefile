@@ -22,7 +22,7 @@ circuits/lumen_core.spice: circuits/gen_core.py
 	$(PYTHON) circuits/gen_core.py
 
 # ---- gm/ID tables --------------------------------------------------------
-gmid: build/sizing/gmid_core.log
+gmid: build/sizing/gmid_core.log build/sizing/gmid_comparator.log
 build/sizing/%.log: sizing/%.sp
 	mkdir -p build/sizing
 	sed "s#@PDK_ROOT@#$(PDK_ROOT)#" $< > build/sizing/$*.sp

@@ -10,7 +10,8 @@ lumen whole-circuit conversion at one photocurrent
 * ---- Parameters ----------------------------------------------------------
 .param iref = 508p
 .param period = 0.5m
-.param edge = 20n
+.param edge = 1n
+.param start = 10u
 
 * ---- Sources -------------------------------------------------------------
 Vdd     vdd_src  0        {vdd}
@@ -20,10 +21,11 @@ Rdd     vdd_src  vdd      10
 Iref    iref     0        {iref}
 Cref    iref     0        1p
 
-* clock and enable from the chip's logic, through its output impedance
-Vclk    clk_src  0        pulse 0 {vdd} {period/2} {edge} {edge} {period/2-edge} {period}
+* clock and enable from the chip's logic, through its output impedance.
+* The clock edge stays inside the kit flops' 1.5 ns slew limit.
+Vclk    clk_src  0        pulse 0 {vdd} {5*start} {edge} {edge} {period/2-edge} {period}
 Rclk    clk_src  clk      2k
-Ven     en_src   0        pwl 0 0 0.1m 0 {0.1m+edge} {vdd}
+Ven     en_src   0        pwl 0 0 {start} 0 {start+20n} {vdd}
 Ren     en_src   en       2k
 
 * ---- Device under test ---------------------------------------------------
@@ -41,9 +43,14 @@ Cl5     code5    0        5f
 Clv     valid    0        5f
 
 * ---- Measures ------------------------------------------------------------
+* The first code is valid at 6.55 ms, and is read half a period later.
+* KLU only changes the solver, and saves a third of the CPU time. Steps are
+* held to 2 us, because after 20 us steps ngspice crossed a clock edge in a
+* way that left a flop in its old state.
+.options klu
 .control
-save v(valid) i(vdd) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(pd) v(clk)
-tran 2u 8.2m
-write convert.raw v(valid) i(vdd) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(pd) v(clk)
+save v(en) v(valid) i(vdd) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(pd) v(clk)
+tran 10u 6.9m 0 2u
+write convert.raw v(en) v(valid) i(vdd) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(pd) v(clk)
 .endc
 .end

@@ -12,7 +12,9 @@ from .measure import BITS, MeasureError, code_error, code_from_bits
 from .raw import read_traces
 
 IREF = 508e-12
-CONVERSION = 12 * 0.5e-3
+PERIOD = 0.5e-3
+CONVERSION = 12 * PERIOD
+LATENCY = 14
 
 
 def edges(time, wave, level, rising=True):
@@ -36,19 +38,42 @@ def logic_level(value, vdd):
 
 
 def first_result(time, traces, vdd):
-    """Code read in the middle of the first valid pulse, and its time."""
+    """Code read half a clock period into the first valid pulse, and its time.
+
+    valid lasts exactly one clock period, so a shorter pulse means that the
+    logic has not run its sequence.
+    """
     valid = traces["v(valid)"]
     rises = edges(time, valid, vdd / 2, rising=True)
-    falls = edges(time, valid, vdd / 2, rising=False)
     if rises.size == 0:
         raise MeasureError("valid never rises")
+    middle = rises[0] + PERIOD / 2
+    if middle > time[-1]:
+        raise MeasureError("the run ends before the middle of the valid pulse")
+    falls = edges(time, valid, vdd / 2, rising=False)
     falls = falls[falls > rises[0]]
-    if falls.size == 0:
-        raise MeasureError("valid never falls after it rises")
-    middle = (rises[0] + falls[0]) / 2
+    width = falls[0] - rises[0] if falls.size else None
+    if width is not None and abs(width - PERIOD) > 0.05 * PERIOD:
+        raise MeasureError(f"valid lasts {width * 1e3:.3f} ms, not one clock period")
+    if logic_level(np.interp(middle, time, valid), vdd) != 1:
+        raise MeasureError("valid is low half a period after it rose")
     bits = [logic_level(np.interp(middle, time, traces[f"v(code{bit})"]), vdd)
             for bit in range(BITS)]
     return code_from_bits(bits), rises[0]
+
+
+def check_latency(time, traces, vdd, ready):
+    """valid must rise at the 14th rising clock edge after en rises."""
+    en_rises = edges(time, traces["v(en)"], vdd / 2, rising=True)
+    if en_rises.size == 0:
+        raise MeasureError("en never rises")
+    clock = edges(time, traces["v(clk)"], vdd / 2, rising=True)
+    clock = clock[clock > en_rises[0]]
+    if clock.size < LATENCY:
+        raise MeasureError("fewer clock edges than the latency of a conversion")
+    if abs(ready - clock[LATENCY - 1]) > 0.01 * PERIOD:
+        raise MeasureError(f"valid rises at {ready * 1e3:.3f} ms, not at the clock edge "
+                           f"{LATENCY} after en ({clock[LATENCY - 1] * 1e3:.3f} ms)")
 
 
 def average_supply(time, current, start, stop):
@@ -61,14 +86,22 @@ def average_supply(time, current, start, stop):
     return np.trapezoid(window_current, window_time) / (stop - start)
 
 
+def check_operating_point(log):
+    """A run that began from ngspice's fallback transient state is void."""
+    if "Transient op started" in log:
+        raise MeasureError("the operating point fell back to a transient one")
+
+
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    check_operating_point((folder / "run.log").read_text())
     iph = float(os.environ["SIGNOFF_IPH"])
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    names = ["v(valid)", "i(vdd)"] + [f"v(code{bit})" for bit in range(BITS)]
+    names = ["v(en)", "v(clk)", "v(valid)", "i(vdd)"] + [f"v(code{bit})" for bit in range(BITS)]
     time, traces = read_traces(folder / "convert.raw", names)
     code, ready = first_result(time, traces, vdd)
+    check_latency(time, traces, vdd, ready)
 
     # the conversion that gave this code ends at the rise of valid
     supply = -average_supply(time, traces["i(vdd)"], ready - CONVERSION, ready)

@@ -28,7 +28,8 @@ def raw(tmp_path_factory):
     return folder / "convert.raw"
 
 
-def run_post(folder, iph):
+def run_post(folder, iph, log="Doing analysis at TEMP = 27\n"):
+    (folder / "run.log").write_text(log)
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_IPH=str(iph),
                        SIGNOFF_VDD="1.8")
     return subprocess.run([sys.executable, "-m", "lumen.convert"], cwd=ROOT,
@@ -68,3 +69,32 @@ def test_missing_raw_fails(tmp_path):
 def test_missing_trace_fails(raw):
     with pytest.raises(MeasureError):
         read_traces(raw, ["v(sel0)"])
+
+
+def run_changed_case(folder, old, new):
+    deck = (CASES / "conversion.sp").read_text().replace("$rawfile", "convert.raw")
+    assert old in deck
+    (folder / "changed.sp").write_text(deck.replace(old, new))
+    subprocess.run(["ngspice", "-b", "changed.sp"], cwd=folder, check=True,
+                   capture_output=True)
+    return run_post(folder, 100e-12)
+
+
+def test_short_valid_pulse_fails(tmp_path):
+    result = run_changed_case(tmp_path, "7.5m 1.8 7.501m 0", "7.25m 1.8 7.251m 0")
+    assert result.returncode != 0
+    assert "one clock period" in result.stderr
+
+
+def test_late_valid_fails(tmp_path):
+    result = run_changed_case(tmp_path, "pwl 0 0 7m 0 7.001m 1.8 7.5m 1.8 7.501m 0",
+                              "pwl 0 0 7.5m 0 7.501m 1.8 7.99m 1.8")
+    assert result.returncode != 0
+    assert "clock edge 14" in result.stderr
+
+
+def test_fallback_operating_point_fails(raw):
+    log = "Warning: source stepping failed\nNote: Transient op started\n"
+    result = run_post(raw.parent, 100e-12, log=log)
+    assert result.returncode != 0
+    assert "transient" in result.stderr

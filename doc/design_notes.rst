@@ -1,0 +1,63 @@
+=========================
+goose-lumen design notes
+=========================
+
+1 Design failures
+=================
+
+Each failure met while the first cut was built is listed with its cause and
+its fix. Figures come from the schematic at tt, from the run named.
+
+1.1 Code register one cycle late
+--------------------------------
+
+The first cut of ``lumen_sar`` let the decision flop be the only load on
+``cmp`` and loaded the code register at the closing edge of R5 from it, so
+``valid`` fell in I5 and the first code appeared 15 cycles after ``en``.
+The sequence demands the load at the closing edge of I0 with bit 0 from that
+sample. The code register now takes bit 0 from ``cmp`` directly, so ``cmp``
+drives two kit cells (``mux2_1`` and ``a21oi_1`` inputs). The block benches
+load ``out`` with exactly those cells, and ``tests/test_sar.py`` fails when
+the mapped netlist and the benches disagree.
+
+1.2 DNL bench at a fixed trip level
+-----------------------------------
+
+The first ``dnl`` bench held node and dump at a fixed 0.45 V, while the
+comparator trips at 0.429 V at tt and moves over corners. The bench now sets
+the level from a comparator in unity feedback on the real bias before it
+measures the legs.
+
+1.3 Pedestal leg above half a unit
+----------------------------------
+
+Two units in series give 4.17 pA at tt against 3.97 pA for half of Iu
+(``dnl`` at tt, nominal), because the lower unit's top device is not held in
+the same operating point as a unit alone. The shift of the rounding point is
+0.025 LSB, inside the typical budget of 0.3 LSB, and is left as it is.
+
+1.4 Flops switching on the wrong clock edge
+-------------------------------------------
+
+In the first whole-circuit runs the kit flops of ``lumen_sar`` changed state
+on falling clock edges, and ``valid`` came 1.25 ms late. A one-flop bench
+shows the cause. With a 20 ns clock edge and the project's tolerances,
+ngspice crossed the edge in a few long steps and left the slave latch in the
+wrong state, while the same flop with a 5 ps step limit switches correctly.
+With a 1 ns edge the whole circuit still missed one edge, because a single
+step spanned the whole ramp. The ``convert`` clock now has 1 ns edges, inside
+the cells' 1.5 ns slew limit, drawn in quarter steps so that the simulator
+has to take short steps through each edge. ``lumen/convert.py`` fails a run
+whose ``valid`` pulse is not one clock period long.
+
+1.5 Operating point at ss with mismatch
+---------------------------------------
+
+In the ``dnl`` mismatch run at ss the first operating point fails to
+converge, and ngspice returns its fallback transient state. With the
+comparator on ``lumen_bias`` that state had the bias start-up still
+injecting and a trip level of 36 mV, so the legs were measured at the wrong
+voltage and the post failed. The bench now biases its trip-level comparator
+from 5 nA bench sources and reads the trip level from a second solve, which
+converges. ``lumen/convert.py`` rejects a conversion whose log shows the
+fallback.

@@ -1,0 +1,113 @@
+=====================================
+goose-lumen design review findings
+=====================================
+
+1 Findings
+==========
+
+The plan of the converter was reviewed against its requirements before any
+circuit was drawn, by working concrete cases through it. Every finding below
+changed the plan, and the last column names the test or run that now covers
+it. A run that does not exist yet is named as a row of ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With a floor transfer 16 pA (2.016 LSB) sits 42 µV above the 1-to-2
+       step, so any shift above 0.016 LSB reads code 1 (error −1.016 LSB),
+       and reset noise alone flips about a quarter of conversions.
+     - serious
+     - Rounding transfer. A half-unit pedestal leg (two units in series) is
+       on for the whole conversion and the legs carry the trial code less one.
+     - ``code_error_typical`` at 16 pA. ``make edges`` runs ``convert`` at
+       15.9 and 16.1 pA. The model's code noise waits for the model
+       (``model`` in ``signoff/pending``).
+   * - 2
+     - Three inverting stages make ``out`` low above the trip point, so every
+       decision inverts and 100 pA reads 63.
+     - serious
+     - Both stages invert and the output stage does not, so ``cmp`` high
+       clears the bit.
+     - ``offset`` prints no figure when ``out`` moves the wrong way.
+       ``convert`` at 16 and 480 pA.
+   * - 3
+     - The second stage rests near its trip point during every reset cycle,
+       so ``out`` and the logic input sit between the rails and draw µA.
+     - serious
+     - ``rst`` clamps the output stage to ``vss``. The output stage is
+       current-starved with hysteresis, and its crowbar has a budget line.
+     - ``offset`` loads ``out`` with the logic's input cell and prints the
+       current during reset. The ``supply`` row.
+   * - 4
+     - ngspice's default gmin and abstol add 1 pA/V at every junction and
+       resolve 1 pA, so a correct array simulates 12 % high.
+     - serious
+     - ``gmin=1e-15 abstol=1e-16 chgtol=1e-19 reltol=1e-4`` for every
+       simulation, the gm/ID sweeps included.
+     - ``make accuracy`` reruns ``leakage``, one ``dnl`` sample and
+       ``convert`` at 480 pA with gmin and abstol 100 times smaller.
+   * - 5
+     - A dead or stuck LSB leg gives codes 3, 13, 31 and 61 at the test
+       currents, which pass every code row.
+     - serious
+     - ``function_typical`` demands codes 0, 21, 42 and 63 exactly, and the
+       logic testbench checks all 64 codes.
+     - ``function_typical``, and the planted fault ``sel0_low`` that ties
+       ``sel0`` low in the top level.
+   * - 6
+     - A ramp-coupled start-up kick works on a 0.1 ms ramp and never on a
+       harvester's slow one, and a figure taken against the run's own final
+       current reads 0 ms for a dead bias.
+     - serious
+     - A start-up that senses the bias current. The bench runs 0.1 ms and
+       1 s ramps and prints no figure below half the design current.
+     - ``startup`` at both ramps and every corner, ``bias_sweep``, and the
+       planted fault ``no_startup``.
+   * - 7
+     - The code register loaded one edge late and read 32, or lost bit 0.
+     - minor
+     - The code loads at the closing edge of I0 with bit 0 from that sample,
+       and ``valid`` is high in the next R5.
+     - Logic testbench, back-to-back conversions with bit 0 both ways.
+   * - 8
+     - ``en`` is the only reset, and a sequencer that powers up in an unused
+       state could stay there.
+     - minor
+     - ``en`` must be low once after power-up, the code reads 0 while it is
+       low, and every unused state leads to R5 within one conversion.
+     - Logic testbench cases with ``en`` falling after ``valid`` and with
+       each unused state forced.
+   * - 9
+     - A gain error taken from one code at 480 pA reports quantization and
+       resolves only 1.7 %.
+     - minor
+     - Gain error from the sum of the leg currents against 63·Iref/64.
+     - ``tests/test_measure.py`` with the legs scaled by 1.005 and 0.995.
+   * - 10
+     - Sizing with n·UT = 34 mV gave 70 µm² units and σ(DNL) of 0.177 LSB
+       against 0.165 LSB needed.
+     - minor
+     - The unit's current-setting device has 100 µm² of gate. ``make gmid``
+       prints ID/gm of the unit.
+     - ``dnl`` over 30 samples at every corner.
+   * - 11
+     - The diode's Vsg is 0.55 to 0.65 V, so a stacked cascode leaves
+       ``iref`` no headroom at ss, 1.5 V and 0 C, and a PMOS steering switch
+       holds the MSB drain above 0.6 V.
+     - minor
+     - Self-cascoded units and NMOS steering switches.
+     - The crossing runs at ss, 1.5 V, 0 C and 70 C, which are not run yet
+       (``crossings`` in ``signoff/pending``).
+   * - 12
+     - The CPU budget rested on an unmeasured conversion time, and at
+       9 minutes a conversion CI on 2 cores exceeds 120 minutes.
+     - minor
+     - One ``convert`` run is timed and the whole CI run is timed.
+     - The figures in the README's section on run time.

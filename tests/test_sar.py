@@ -1,0 +1,82 @@
+# ----------------------------------------------------------------------
+# test_sar.py  SAR logic testbench and the comparator's load
+# ----------------------------------------------------------------------
+
+import collections
+import importlib.util
+import os
+import pathlib
+import re
+import subprocess
+
+import pytest
+
+ROOT = pathlib.Path(__file__).parent.parent
+KIT_SPICE = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent")) / \
+    "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+def load_netlist_script():
+    spec = importlib.util.spec_from_file_location("sar_netlist", ROOT / "scripts/sar_netlist.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def figures(log):
+    found = dict(re.findall(r"^(\w+) = (-?\d+)$", log, flags=re.M))
+    for name in ("failures", "unknown_outputs", "conversions"):
+        assert name in found, f"the testbench printed no {name}"
+    return {name: int(value) for name, value in found.items()}
+
+
+# ---- Icarus testbench ----------------------------------------------------
+
+@pytest.mark.parametrize("view", ["rtl", "gate"])
+def test_testbench(view):
+    subprocess.run(["make", "-s", f"build/sar/{view}.log"], cwd=ROOT, check=True,
+                   capture_output=True)
+    result = figures((ROOT / f"build/sar/{view}.log").read_text())
+    assert result["conversions"] > 200
+    assert result["unknown_outputs"] == 0
+    assert result["failures"] == 0
+
+
+# ---- Comparator load -----------------------------------------------------
+
+def cell_pins(lines, net, kit_ports):
+    """(cell, pin) of every kit-cell pin on a net, from instance lines."""
+    pins = collections.Counter()
+    for line in lines:
+        words = line.split()
+        if not words or not words[0].upper().startswith("X"):
+            continue
+        cell = words[-1]
+        if cell not in kit_ports:
+            continue
+        order = kit_ports[cell]
+        assert len(words) == len(order) + 2, f"pin count of {words[0]}"
+        for pin, node in zip(order, words[1:-1]):
+            if node == net:
+                pins[(cell, pin)] += 1
+    return pins
+
+
+def test_block_benches_load_out_as_the_logic_does():
+    assert KIT_SPICE.exists(), "the kit's cell SPICE file is needed"
+    kit_ports = load_netlist_script().read_kit_ports(KIT_SPICE)
+    netlist = (ROOT / "build/sar/lumen_sar.spice").read_text().splitlines()
+    logic = cell_pins(netlist, "cmp", kit_ports)
+    assert logic, "no kit cell on cmp"
+    for bench in ("offset", "leakage", "loop"):
+        deck = (ROOT / f"benches/{bench}.sp").read_text().splitlines()
+        assert cell_pins(deck, "out", kit_ports) == logic, bench
+
+
+def test_load_check_sees_a_missing_cell():
+    kit_ports = {"sky130_fd_sc_hd__inv_1": ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]}
+    lines = ["Xa out 0 0 vdd vdd y sky130_fd_sc_hd__inv_1",
+             "Xb y 0 0 vdd vdd out sky130_fd_sc_hd__inv_1"]
+    assert cell_pins(lines, "out", kit_ports) == {("sky130_fd_sc_hd__inv_1", "A"): 1,
+                                                  ("sky130_fd_sc_hd__inv_1", "Y"): 1}
+    assert cell_pins(lines[:1], "out", kit_ports) != cell_pins(lines, "out", kit_ports)
