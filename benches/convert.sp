@@ -10,7 +10,6 @@ lumen whole-circuit conversion at one photocurrent
 * ---- Parameters ----------------------------------------------------------
 .param iref = 508p
 .param period = 0.5m
-.param edge = 1n
 .param start = 10u
 
 * ---- Sources -------------------------------------------------------------
@@ -22,8 +21,11 @@ Iref    iref     0        {iref}
 Cref    iref     0        1p
 
 * clock and enable from the chip's logic, through its output impedance.
-* The clock edge stays inside the kit flops' 1.5 ns slew limit.
-Vclk    clk_src  0        pulse 0 {vdd} {5*start} {edge} {edge} {period/2-edge} {period}
+* The clock has 200 ps edges with a PWL vertex every 10 ps for 1 ns after
+* each edge. Coarser steps let ngspice resolve a flop to the wrong state, as
+* it did at ff on the synchroniser's first edge.
+.param first = {5*start}
+.include benches/clock.inc
 Rclk    clk_src  clk      2k
 Ven     en_src   0        pwl 0 0 {start} 0 {start+20n} {vdd}
 Ren     en_src   en       2k

@@ -17,26 +17,30 @@ XMN2C  pbias   nbias  x      vss  sky130_fd_pr__nfet_01v8  w=2     l=4   ad=0.58
 XMN2D  pbias   nbias  x      vss  sky130_fd_pr__nfet_01v8  w=2     l=4   ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- Resistor, 9.1 Mohm ------------------------------------------------
-* 2 kohm/sq poly, 15 stripes of 0.35 x 98.5 um. A triode NMOS needs its gate
-* about 0.4 V above threshold to stay supply-independent, and the stacked
-* diode that can supply it moves 1.7 mV/K, so the current halved from 0 to
-* 70 C. ngspice drops the kit's -1.5e-3/K of this body, so silicon runs about
-* 10 % warmer in current at 70 C than simulated.
-XR1    x       r1     vss  sky130_fd_pr__res_xhigh_po  w=0.35  l=98.5
-XR2    r1      r2     vss  sky130_fd_pr__res_xhigh_po  w=0.35  l=98.5
-XR3    r2      r3     vss  sky130_fd_pr__res_xhigh_po  w=0.35  l=98.5
-XR4    r3      r4     vss  sky130_fd_pr__res_xhigh_po  w=0.35  l=98.5
-XR5    r4      r5     vss  sky130_fd_pr__res_xhigh_po  w=0.35  l=98.5
-XR6    r5      r6     vss  sky130_fd_pr__res_xhigh_po  w=0.35  l=98.5
-XR7    r6      r7     vss  sky130_fd_pr__res_xhigh_po  w=0.35  l=98.5
-XR8    r7      r8     vss  sky130_fd_pr__res_xhigh_po  w=0.35  l=98.5
-XR9    r8      r9     vss  sky130_fd_pr__res_xhigh_po  w=0.35  l=98.5
-XR10   r9      r10    vss  sky130_fd_pr__res_xhigh_po  w=0.35  l=98.5
-XR11   r10     r11    vss  sky130_fd_pr__res_xhigh_po  w=0.35  l=98.5
-XR12   r11     r12    vss  sky130_fd_pr__res_xhigh_po  w=0.35  l=98.5
-XR13   r12     r13    vss  sky130_fd_pr__res_xhigh_po  w=0.35  l=98.5
-XR14   r13     r14    vss  sky130_fd_pr__res_xhigh_po  w=0.35  l=98.5
-XR15   r14     vss    vss  sky130_fd_pr__res_xhigh_po  w=0.35  l=98.5
+* 325 ohm/sq poly, 20 stripes of 0.35 x 550 um. The 2 kohm/sq poly was
+* dropped, because its voltage-dependent model overflowed in long whole-
+* circuit transients. A triode NMOS in its place halved the current from
+* 0 to 70 C.
+XR1    x       r1     vss  sky130_fd_pr__res_high_po  w=0.35  l=550
+XR2    r1      r2     vss  sky130_fd_pr__res_high_po  w=0.35  l=550
+XR3    r2      r3     vss  sky130_fd_pr__res_high_po  w=0.35  l=550
+XR4    r3      r4     vss  sky130_fd_pr__res_high_po  w=0.35  l=550
+XR5    r4      r5     vss  sky130_fd_pr__res_high_po  w=0.35  l=550
+XR6    r5      r6     vss  sky130_fd_pr__res_high_po  w=0.35  l=550
+XR7    r6      r7     vss  sky130_fd_pr__res_high_po  w=0.35  l=550
+XR8    r7      r8     vss  sky130_fd_pr__res_high_po  w=0.35  l=550
+XR9    r8      r9     vss  sky130_fd_pr__res_high_po  w=0.35  l=550
+XR10   r9      r10    vss  sky130_fd_pr__res_high_po  w=0.35  l=550
+XR11   r10     r11    vss  sky130_fd_pr__res_high_po  w=0.35  l=550
+XR12   r11     r12    vss  sky130_fd_pr__res_high_po  w=0.35  l=550
+XR13   r12     r13    vss  sky130_fd_pr__res_high_po  w=0.35  l=550
+XR14   r13     r14    vss  sky130_fd_pr__res_high_po  w=0.35  l=550
+XR15   r14     r15    vss  sky130_fd_pr__res_high_po  w=0.35  l=550
+XR16   r15     r16    vss  sky130_fd_pr__res_high_po  w=0.35  l=550
+XR17   r16     r17    vss  sky130_fd_pr__res_high_po  w=0.35  l=550
+XR18   r17     r18    vss  sky130_fd_pr__res_high_po  w=0.35  l=550
+XR19   r18     r19    vss  sky130_fd_pr__res_high_po  w=0.35  l=550
+XR20   r19     vss    vss  sky130_fd_pr__res_high_po  w=0.35  l=550
 
 * ---- Start-up ----------------------------------------------------------
 * The native device sinks 3 to 400 pA with its gate at its source, which

@@ -41,14 +41,21 @@ the same operating point as a unit alone. The shift of the rounding point is
 
 In the first whole-circuit runs the kit flops of ``lumen_sar`` changed state
 on falling clock edges, and ``valid`` came 1.25 ms late. A one-flop bench
-shows the cause. With a 20 ns clock edge and the project's tolerances,
-ngspice crossed the edge in a few long steps and left the slave latch in the
-wrong state, while the same flop with a 5 ps step limit switches correctly.
-With a 1 ns edge the whole circuit still missed one edge, because a single
-step spanned the whole ramp. The ``convert`` clock now has 1 ns edges, inside
-the cells' 1.5 ns slew limit, drawn in quarter steps so that the simulator
-has to take short steps through each edge. ``lumen/convert.py`` fails a run
-whose ``valid`` pulse is not one clock period long.
+shows that this is the simulator and not the cell. With a 20 ns clock edge
+and the project's tolerances, ngspice crossed the edge in a few long steps
+and left the slave latch in the wrong state, while the same flop with a 5 ps
+step limit switches correctly. With 1 ns edges the whole circuit still
+missed single edges, at tt after 20 us steps and at ff on the
+synchroniser's first edge after 2 us steps, where the second flop took the
+first flop's new output (``valid`` 0.5 ms early at 480 pA). Which edge fails
+changes with the length of the run, so no short run reproduces it.
+
+The ``convert`` clock now has 200 ps edges, written by
+``benches/gen_clock.py`` with a PWL vertex every 10 ps for 1 ns after each
+edge, so every step through the flops' switching is at most 10 ps. Steps
+elsewhere are held to 2 us. ``lumen/convert.py`` fails a run whose ``valid``
+is not one clock period long or does not rise at the 14th clock edge after
+``en``.
 
 1.5 Operating point at ss with mismatch
 ---------------------------------------
@@ -61,3 +68,15 @@ voltage and the post failed. The bench now biases its trip-level comparator
 from 5 nA bench sources and reads the trip level from a second solve, which
 converges. ``lumen/convert.py`` rejects a conversion whose log shows the
 fallback.
+
+1.6 Poly resistor model overflow
+--------------------------------
+
+Two whole-circuit conversions at tt stopped with an ngspice error (a number
+near 1e179 out of range for a power), once at 250 pA and once at 42 Iu. The
+bias resistor was 2 kohm/sq poly (``res_xhigh_po``), whose body resistance
+in the kit's model is an expression of its own voltage, and a Newton
+iteration far from the solution overflows it. The resistor is now
+325 ohm/sq poly (``res_high_po``), a plain model resistor with its
+temperature coefficients, at 20 stripes of 0.35 by 550 um, which sets 5.0 nA
+at tt.

@@ -43,8 +43,10 @@ it. A run that does not exist yet is named as a row of ``signoff/pending``.
      - serious
      - ``rst`` clamps the output stage to ``vss``. The output stage is
        current-starved with hysteresis, and its crowbar has a budget line.
-     - ``offset`` loads ``out`` with the logic's input cell and prints the
-       current during reset. The ``supply`` row.
+     - ``offset`` loads ``out`` with the two kit cell inputs that
+       ``lumen_sar`` puts on ``cmp`` and prints the current during reset over
+       the mismatch run. ``tests/test_sar.py`` fails when the benches and the
+       mapped netlist disagree. The ``supply`` row.
    * - 4
      - ngspice's default gmin and abstol add 1 pA/V at every junction and
        resolve 1 pA, so a correct array simulates 12 % high.
@@ -110,4 +112,5 @@ it. A run that does not exist yet is named as a row of ``signoff/pending``.
        9 minutes a conversion CI on 2 cores exceeds 120 minutes.
      - minor
      - One ``convert`` run is timed and the whole CI run is timed.
-     - The figures in the README's section on run time.
+     - ``doc/records.rst`` holds the CPU time of one ``convert`` run and the
+       wall time of the whole CI run.
