@@ -6,8 +6,8 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/lumen.toml
 
-.PHONY: all deps core clock gmid test convert signoff clean
-all: deps core clock
+.PHONY: all deps core gmid test convert signoff clean
+all: deps core
 
 # ---- Python packages -----------------------------------------------------
 deps: build/.deps
@@ -20,11 +20,6 @@ build/.deps: requirements.txt
 core: circuits/lumen_core.spice
 circuits/lumen_core.spice: circuits/gen_core.py
 	$(PYTHON) circuits/gen_core.py
-
-# ---- Clock of the convert bench -------------------------------------------
-clock: benches/clock.inc
-benches/clock.inc: benches/gen_clock.py
-	$(PYTHON) benches/gen_clock.py
 
 # ---- gm/ID tables --------------------------------------------------------
 gmid: build/sizing/gmid_core.log build/sizing/gmid_comparator.log

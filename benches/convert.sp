@@ -20,12 +20,11 @@ Rdd     vdd_src  vdd      10
 Iref    iref     0        {iref}
 Cref    iref     0        1p
 
-* clock and enable from the chip's logic, through its output impedance.
-* The clock has 200 ps edges with a PWL vertex every 10 ps for 1 ns after
-* each edge. Coarser steps let ngspice resolve a flop to the wrong state, as
-* it did at ff on the synchroniser's first edge.
+* clock and enable from the chip's logic, through its output impedance,
+* with 200 ps edges. The pulse's corners are breakpoints, so ngspice enters
+* each edge with steps of 20 ps or less.
 .param first = {5*start}
-.include benches/clock.inc
+Vclk    clk_src  0        pulse 0 {vdd} {first} 200p 200p {period/2-200p} {period}
 Rclk    clk_src  clk      2k
 Ven     en_src   0        pwl 0 0 {start} 0 {start+20n} {vdd}
 Ren     en_src   en       2k

@@ -34,8 +34,8 @@ Xbias   vdd 0 nbias pbias  lumen_bias
 
 * ---- Load ----------------------------------------------------------------
 Xpd     node  0  photodiode  iph=0
-Xmux    low out high 0 0 vdd vdd mux_out  sky130_fd_sc_hd__mux2_1
-Xaoi    out high low 0 0 vdd vdd aoi_out  sky130_fd_sc_hd__a21oi_1
+Xflop   low out high 0 0 vdd vdd flop_q  sky130_fd_sc_hd__edfxtp_1
+Xoai    out low high 0 0 vdd vdd oai_out  sky130_fd_sc_hd__o21ai_0
 
 * ---- Measures ------------------------------------------------------------
 .control

@@ -58,8 +58,8 @@ Xcmp    vdd_cmp 0 node az dump rst out nbias pbias  lumen_comparator
 * ---- Load ------------------------------------------------------------
 Xpd     node  0  photodiode  iph=0
 * the two kit cells that lumen_sar puts on cmp, each input on its active path
-Xmux    low out high 0 0 vdd_ff vdd_ff mux_out  sky130_fd_sc_hd__mux2_1
-Xaoi    out high low 0 0 vdd_ff vdd_ff aoi_out  sky130_fd_sc_hd__a21oi_1
+Xflop   low out high 0 0 vdd_ff vdd_ff flop_q  sky130_fd_sc_hd__edfxtp_1
+Xoai    out low high 0 0 vdd_ff vdd_ff oai_out  sky130_fd_sc_hd__o21ai_0
 
 * ---- Measures --------------------------------------------------------
 .csparam hold = {hold}

@@ -16,9 +16,11 @@ The first cut of ``lumen_sar`` let the decision flop be the only load on
 ``valid`` fell in I5 and the first code appeared 15 cycles after ``en``.
 The sequence demands the load at the closing edge of I0 with bit 0 from that
 sample. The code register now takes bit 0 from ``cmp`` directly, so ``cmp``
-drives two kit cells (``mux2_1`` and ``a21oi_1`` inputs). The block benches
-load ``out`` with exactly those cells, and ``tests/test_sar.py`` fails when
-the mapped netlist and the benches disagree.
+drives two kit cells. In the present mapping these are the D input of the
+decision flop (``edfxtp_1``) and an ``o21ai_0`` input of the code path. The
+block benches load ``out`` with exactly those cells, and
+``tests/test_sar.py`` fails when the mapped netlist and the benches
+disagree.
 
 1.2 DNL bench at a fixed trip level
 -----------------------------------
@@ -50,12 +52,13 @@ synchroniser's first edge after 2 us steps, where the second flop took the
 first flop's new output (``valid`` 0.5 ms early at 480 pA). Which edge fails
 changes with the length of the run, so no short run reproduces it.
 
-The ``convert`` clock now has 200 ps edges, written by
-``benches/gen_clock.py`` with a PWL vertex every 10 ps for 1 ns after each
-edge, so every step through the flops' switching is at most 10 ps. Steps
-elsewhere are held to 2 us. ``lumen/convert.py`` fails a run whose ``valid``
-is not one clock period long or does not rise at the 14th clock edge after
-``en``.
+The ``convert`` clock now has 200 ps edges. For a while it was a PWL source
+with a vertex every 10 ps for 1 ns after each edge, which held every step
+through the flops' switching to 10 ps, but that doubled the run time (1.7).
+The clock is now a plain pulse, whose corners hold the steps into each edge
+to 20 ps, and steps elsewhere are held to 2 us. ``lumen/convert.py`` fails a
+run whose ``valid`` is not one clock period long or does not rise at the
+14th clock edge after ``en``, so a missed edge cannot pass unseen.
 
 1.5 Operating point at ss with mismatch
 ---------------------------------------
@@ -80,3 +83,70 @@ iteration far from the solution overflows it. The resistor is now
 325 ohm/sq poly (``res_high_po``), a plain model resistor with its
 temperature coefficients, at 20 stripes of 0.35 by 550 um, which sets 5.0 nA
 at tt.
+
+1.7 Run time of a conversion
+----------------------------
+
+One ``convert`` run took 10.4 CPU minutes at tt and 250 pA, against the 5
+minutes of the plan's CPU budget. ``rusage`` shows 40 106 accepted time
+points, of which 81 % lie within 1.2 ns after the 28 clock edges, at steps
+below 1 ps. With the project's tolerances (``reltol=1e-4``,
+``chgtol=1e-19``) the kit cells' small internal nodes need such steps while
+they switch, and the 10 ps PWL clock added a breakpoint every 10 ps on top.
+
+The following changes were tried on the same deck, eight runs at a time on
+this machine. CPU minutes are ngspice's user time of one whole run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Corner
+     - Accepted points
+     - CPU minutes
+     - Result
+   * - none (10 ps PWL clock)
+     - tt 250 pA
+     - 40 106
+     - 10.4
+     - reference
+   * - plain 200 ps pulse clock
+     - tt 250 pA
+     - 28 702
+     - 8.4
+     - same code
+   * - pulse clock, 100 pF decoupling on ``vdd``
+     - tt 250 pA
+     - 28 476
+     - 9.0
+     - same code
+   * - pulse clock, decoupling, leaner logic
+     - tt 250 pA
+     - 27 113
+     - 7.1
+     - same code
+   * - pulse clock, leaner logic, Gear integration
+     - tt 250 pA
+     - 42 417
+     - 11.5
+     - slower
+   * - pulse clock, leaner logic, device bypass
+     - ff 480 pA
+     - 41 344
+     - 7.3
+     - ``valid`` never rose
+   * - pulse clock, leaner logic, kit wire loads
+     - tt 250 pA
+     - not counted
+     - 6.9
+     - same code
+
+The leaner ``lumen_sar`` has 66 cells and 726 transistors instead of 78 and
+898. Its step counter, decision flop and result flops are cleared on the
+clock while ``run`` is low instead of asynchronously, and every output that
+reads them is gated by ``run``. The convert bench now uses it with the pulse
+clock and without the decoupling, which gained nothing, and a run takes
+about 7 CPU minutes, still above the 5 of the budget.
+The rest of the time goes to the kit cells' switching, which the tolerances
+of finding 4 set, so the item stays in ``signoff/pending``.
+

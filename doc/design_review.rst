@@ -114,3 +114,53 @@ it. A run that does not exist yet is named as a row of ``signoff/pending``.
      - One ``convert`` run is timed and the whole CI run is timed.
      - ``doc/records.rst`` holds the CPU time of one ``convert`` run and the
        wall time of the whole CI run.
+
+2 Later changes
+===============
+
+The leaner ``lumen_sar`` of design note 1.7 clears its step counter,
+decision flop and result flops on the clock while ``run`` is low, instead of
+asynchronously. The change was reviewed in the same way against the port
+table and the sequence. Side-by-side Icarus runs of the old and new RTL (all
+256 power-up values of the unreset flops with ``en`` low over 0 to 2 edges,
+and 20 000 random ``en`` drops) and a unit-delay run of the mapped netlist
+found no difference under the required sequences. Those runs were made once
+in a scratch folder and are not part of the project. The cases below are
+what the review found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - With ``en`` high from power-up, or after an upset, ``run`` can be
+       high in a reset cycle at step 0 with bit 5 of the result set. That
+       cycle looks like R5 with ``sel`` at 111111, and ``valid`` then flags
+       a wrong code (32 for 25) before the true R5 comes at the 12th edge.
+     - minor
+     - None. The port table demands ``en`` low once after power-up, which
+       clears the state, and the old logic could also flag one wrong code
+       when ``en`` was high from power-up.
+     - The logic testbench's unused-state cases, which reach R5 within one
+       conversion.
+   * - 14
+     - From the same state at steps 1 to 3, the leg of the bit under trial
+       can fall on the edge where ``rst`` falls.
+     - minor
+     - None, for the reason of finding 13. The final code is still right.
+     - Not covered by a kept test.
+   * - 15
+     - In a normal conversion with bits 5 and 3 low and bit 2 high, flop
+       skew at the step 3 to 4 edge can pulse ``sel5``. The old netlist had
+       no pulse there, but had pulses on ``sel0``, ``sel1`` and ``sel5`` at
+       another edge, and the new one has fewer in all.
+     - minor
+     - None. The edge opens a reset cycle, so the node is held while the
+       leg pulses, and no select moves where ``rst`` falls.
+     - ``function_typical`` at 21·Iu (code 010101) on the kit's cell
+       transistors.

@@ -24,6 +24,13 @@ CELL_PREFIX = "sky130_fd_sc_hd__"
 
 KIT_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
+# Wire load of each net, from the kit's default wire-load model "Small" in
+# the sky130_fd_sc_hd Liberty files: 0.0142 fF per um of wire, a length for
+# each fanout up to 6, and 8.3631 um for each further input.
+WIRE_FF_PER_UM = 0.0142
+WIRE_UM = {1: 23.2746, 2: 32.1136, 3: 48.4862, 4: 64.0974, 5: 86.2649, 6: 84.2649}
+WIRE_SLOPE_UM = 8.3631
+
 
 class NetlistError(Exception):
     pass
@@ -145,6 +152,19 @@ def resolve_nets(ports, aliases, instances):
     return lambda net: names[find(net)]
 
 
+# ---- Wire loads --------------------------------------------------------
+
+def wire_ff(fanout):
+    """Estimated wire capacitance of a net with this many cell inputs. A net
+    with none still runs to its pin, so it counts as one."""
+    fanout = max(fanout, 1)
+    if fanout in WIRE_UM:
+        length = WIRE_UM[fanout]
+    else:
+        length = WIRE_UM[6] + WIRE_SLOPE_UM * (fanout - 6)
+    return WIRE_FF_PER_UM * length
+
+
 # ---- SPICE writer ------------------------------------------------------
 
 def write_spice(ports, aliases, instances, kit_ports, source):
@@ -158,6 +178,7 @@ def write_spice(ports, aliases, instances, kit_ports, source):
         "",
         ".subckt lumen_sar " + " ".join(PORTS),
     ]
+    fanout = {}
     for cell, instance, pins in sorted(instances, key=lambda item: item[1]):
         if cell not in kit_ports:
             raise NetlistError(f"{cell} is not in the kit's SPICE file")
@@ -176,10 +197,17 @@ def write_spice(ports, aliases, instances, kit_ports, source):
                 raise NetlistError(f"{instance} ({cell}) pin {pin} is tied to constant {net}")
             else:
                 nodes.append(name_of(net))
+                if pin not in outputs:
+                    fanout[name_of(net)] = fanout.get(name_of(net), 0) + 1
+                else:
+                    fanout.setdefault(name_of(net), 0)
         unknown = set(pins) - set(order)
         if unknown:
             raise NetlistError(f"{instance} ({cell}) has pins {sorted(unknown)} not in the kit")
         lines.append(f"X{spice_name(instance)} {' '.join(nodes)} {cell}")
+    lines += ["", "* estimated wire loads, kit wire-load model Small"]
+    for net in sorted(fanout):
+        lines.append(f"Cw_{net} {net} vss {wire_ff(fanout[net]):.3f}f")
     lines += [".ends lumen_sar", ""]
     return "\n".join(lines)
 

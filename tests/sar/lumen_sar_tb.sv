@@ -267,7 +267,7 @@ module lumen_sar_tb;
     wait_cycle(5);
     tracking = 1'b0;
     pending.delete();
-    force dut.bit_index = forced_index;
+    force dut.step = forced_index;
 `ifdef GATE_LEVEL
     force dut.rst_b = forced_phase;
 `else
@@ -275,7 +275,7 @@ module lumen_sar_tb;
 `endif
     @(posedge clk);
     #(SETTLE);
-    release dut.bit_index;
+    release dut.step;
 `ifdef GATE_LEVEL
     release dut.rst_b;
 `else
