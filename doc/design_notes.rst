@@ -150,3 +150,15 @@ about 7 CPU minutes, still above the 5 of the budget.
 The rest of the time goes to the kit cells' switching, which the tolerances
 of finding 4 set, so the item stays in ``signoff/pending``.
 
+
+1.8 Offset bench at ss from the fallback state
+----------------------------------------------
+
+In the CI run of commit 6d699b2 every ``offset`` sample at ss began from
+ngspice's transient fallback, because gmin and source stepping failed at
+1.5 V and 0 C, and ``signoff`` notes it. The bench holds the node in reset
+for 0.3 ms before its first release, against a settling time constant of
+about 8 us of the auto-zero loop. Sample 1 at ss was run again with every
+phase 0.5 ms later, and gave the same offset (0.192267 mV) and the same
+levels, so the figures do not depend on the starting state. The operating
+point itself is left as it is.

@@ -78,4 +78,21 @@ Both read code 2, as they must. The runs were made on commit 2fd2e7a.
 2 Run time
 ==========
 
-@RUNTIME@
+The next table lists the measured run times. Both runs were made on
+commit 6d699b2 on this machine, which has 8 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Time
+   * - one ``convert`` at tt and 250 pA (``signoff sim``, ngspice user time,
+       eight simulations at a time)
+     - 6.9 CPU minutes
+   * - whole CI run (``.ci/run`` in a clean clone, 8 cores)
+     - 23.8 minutes wall, 164.6 CPU minutes
+
+The plan budgets 5 CPU minutes a conversion, so one ``convert`` run is over
+its budget (design note 1.7). The CI run was not repeated on 2 cores. Its
+CPU time divided by two gives 82 minutes, the least wall time that 2 cores
+can reach, against the 120 minutes allowed.

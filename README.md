@@ -16,9 +16,35 @@ round to nearest, and code 63 means 500 pA.
 Every figure below comes from the schematic of the analog blocks, with
 estimated wire loads, and the kit's own cell transistors for the logic. No
 block is drawn yet, so no figure comes from an extracted layout, and the
-model does not exist yet. The runs are named in the last column.
+model does not exist yet.
 
-@RESULTS@
+The next table lists each row of the specification with its worst figure
+over the corners it runs at. All figures come from `signoff run
+signoff/lumen.toml` in the CI run of commit 6d699b2, on the schematic.
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| `code_error_typical` | ±1 LSB | 0.528 LSB | tt, 480 pA | met |
+| `code_error` | ±2 LSB | 0.528 LSB | tt, ss and ff, 480 pA | met |
+| `function_typical` | codes 0, 21, 42, 63 exactly | all exact | tt | met |
+| `dnl` | 0.5 LSB | 0.294 LSB | tt, worst of 30 mismatch samples | met |
+| `gain_error` | reported only | 0.112 % | tt | measured |
+| `offset` | ±1.3 mV | 0.748 mV | ff, worst of 30 mismatch samples | met |
+| `autozero_stability` | at least 60° | 89.0° | ff | met |
+| `leakage` | 4 pA | 0.576 pA | ss, 70 C | met |
+| `supply` | 100 nA | 28.4 nA | tt, 1.8 V, 250 pA | met |
+| `supply_stretch` | 50 nA | 28.4 nA | tt, 1.8 V, 250 pA | met |
+| `startup` | 1 ms | 0.032 ms | ss, 0.1 ms ramp | met |
+| `model_agreement` | 1 LSB | none | | pending, no model yet |
+| `logic_bench`, `logic_reset` | 0 | none | | pending, no signoff bench yet |
+| slack, route and antenna rows | | none | | pending, no flow yet |
+
+The codes at the test currents are 2, 13, 32 and 61 at every corner, for
+ideal values of 2.02, 12.60, 31.50 and 60.47 LSB. The last two lie within
+0.03 LSB of a rounding step, and the pedestal leg (0.525 units instead of
+0.5, design note 1.3) and the gain error put both on the upper code. The
+supply current at 250 pA is 22.6 nA at ss (1.5 V, 0 C) and 38.9 nA at ff
+(1.9 V, 70 C), from the same run.
 
 Open items stand in `signoff/pending`, which CI prints. Only SIGNOFF PASS is
 signed off, and this release does not reach it.
@@ -64,4 +90,7 @@ The following table lists where each part lives.
 
 ## 4 Run time
 
-@RUNTIME@
+On this machine (8 cores), one conversion takes 6.9 CPU minutes and the
+whole CI run 23.8 minutes, with 164.6 CPU minutes in all
+(`doc/records.rst`). A conversion is over the 5 CPU minutes of the plan's
+budget, which stays open in `signoff/pending`.
