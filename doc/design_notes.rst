@@ -157,8 +157,8 @@ of finding 4 set, so the item stays in ``signoff/pending``.
 In the CI run of commit 6d699b2 every ``offset`` sample at ss began from
 ngspice's transient fallback, because gmin and source stepping failed at
 1.5 V and 0 C, and ``signoff`` notes it. The bench holds the node in reset
-for 0.3 ms before its first release, against a settling time constant of
-about 8 us of the auto-zero loop. Sample 1 at ss was run again with every
+for 0.3 ms before its first release, and the auto-zero loop settles with
+a time constant of about 10 us at ss (unity gain at 15.5 kHz in ``loop``). Sample 1 at ss was run again with every
 phase 0.5 ms later, and gave the same offset (0.192267 mV) and the same
 levels, so the figures do not depend on the starting state. The operating
 point itself is left as it is.
