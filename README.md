@@ -69,7 +69,8 @@ benches load the comparator as the logic does.
 
     make test
 
-CI (`.ci/run`) runs both, then `signoff run` whole on `signoff/lumen.toml`.
+CI (`.ci/run`) runs the second, then `signoff run` whole on
+`signoff/lumen.toml`, which converts 250 pA at tt among its points.
 Raw files are read with spicelib's `RawRead`.
 
 ## 3 Layout of the repository
