@@ -78,17 +78,20 @@ Both read code 2, as they must. The runs were made on commit 2fd2e7a.
 2 Run time
 ==========
 
-The next table lists the measured run times. Both runs were made on
-commit 6d699b2 on this machine, which has 8 cores.
+The next table lists the measured run times on this machine, which has
+8 cores. The CI run was made on commit 6d699b2.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
      - Time
-   * - one ``convert`` at tt and 250 pA (``signoff sim``, ngspice user time,
-       eight simulations at a time)
+   * - one ``convert`` at tt and 250 pA (``signoff sim`` on the circuits of
+       commit 2fd2e7a, ngspice user time, eight simulations at a time)
      - 6.9 CPU minutes
+   * - the same conversion by ``make convert`` on commit 8ef6435, while a CI
+       run used every core
+     - 8.5 CPU minutes
    * - whole CI run (``.ci/run`` in a clean clone, 8 cores)
      - 23.8 minutes wall, 164.6 CPU minutes
 

@@ -91,7 +91,7 @@ The following table lists where each part lives.
 
 ## 4 Run time
 
-On this machine (8 cores), one conversion takes 6.9 CPU minutes and the
-whole CI run 23.8 minutes, with 164.6 CPU minutes in all
+On this machine (8 cores), one conversion takes 6.9 to 8.5 CPU minutes and
+the whole CI run 23.8 minutes, with 164.6 CPU minutes in all
 (`doc/records.rst`). A conversion is over the 5 CPU minutes of the plan's
 budget, which stays open in `signoff/pending`.
