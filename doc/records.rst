@@ -79,7 +79,7 @@ Both read code 2, as they must. The runs were made on commit 2fd2e7a.
 ==========
 
 The next table lists the measured run times on this machine, which has
-8 cores. The CI run was made on commit 6d699b2.
+8 cores. The first CI run was made on commit 6d699b2.
 
 .. list-table::
    :header-rows: 1
@@ -94,8 +94,12 @@ The next table lists the measured run times on this machine, which has
      - 8.5 CPU minutes
    * - whole CI run (``.ci/run`` in a clean clone, 8 cores)
      - 23.8 minutes wall, 164.6 CPU minutes
+   * - the same CI run on commit 8ef6435, with ``make convert`` running
+       alongside
+     - 30.1 minutes wall, 189.9 CPU minutes
 
 The plan budgets 5 CPU minutes a conversion, so one ``convert`` run is over
-its budget (design note 1.7). The CI run was not repeated on 2 cores. Its
-CPU time divided by two gives 82 minutes, the least wall time that 2 cores
-can reach, against the 120 minutes allowed.
+its budget (design note 1.7). CI was not run on 2 cores. Half the CPU time
+of the two CI runs gives 82 and 95 minutes, the least wall time that 2 cores
+can reach, against the 120 minutes allowed. The CPU time grows when the
+cores are shared, as the second run shows.
