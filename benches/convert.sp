@@ -23,8 +23,7 @@ Cref    iref     0        1p
 * clock and enable from the chip's logic, through its output impedance,
 * with 200 ps edges. The pulse's corners are breakpoints, so ngspice enters
 * each edge with steps of 20 ps or less.
-.param first = {5*start}
-Vclk    clk_src  0        pulse 0 {vdd} {first} 200p 200p {period/2-200p} {period}
+Vclk    clk_src  0        pulse 0 {vdd} {5*start} 200p 200p {period/2-200p} {period}
 Rclk    clk_src  clk      2k
 Ven     en_src   0        pwl 0 0 {start} 0 {start+20n} {vdd}
 Ren     en_src   en       2k

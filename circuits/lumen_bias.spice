@@ -16,7 +16,7 @@ XMN2B  pbias   nbias  x      vss  sky130_fd_pr__nfet_01v8  w=2     l=4   ad=0.58
 XMN2C  pbias   nbias  x      vss  sky130_fd_pr__nfet_01v8  w=2     l=4   ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN2D  pbias   nbias  x      vss  sky130_fd_pr__nfet_01v8  w=2     l=4   ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ---- Resistor, 9.1 Mohm ------------------------------------------------
+* ---- Resistor, 11 Mohm -------------------------------------------------
 * 325 ohm/sq poly, 20 stripes of 0.35 x 550 um. The 2 kohm/sq poly was
 * dropped, because its voltage-dependent model overflowed in long whole-
 * circuit transients. A triode NMOS in its place halved the current from

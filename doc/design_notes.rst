@@ -94,8 +94,12 @@ below 1 ps. With the project's tolerances (``reltol=1e-4``,
 ``chgtol=1e-19``) the kit cells' small internal nodes need such steps while
 they switch, and the 10 ps PWL clock added a breakpoint every 10 ps on top.
 
-The following changes were tried on the same deck, eight runs at a time on
-this machine. CPU minutes are ngspice's user time of one whole run.
+The following changes were tried on copies of the ``convert`` deck that
+``signoff sim`` wrote for commit b6fc298, run by ngspice in a scratch folder
+with the same options, eight runs at a time on this machine. The last row
+is a ``signoff sim`` run on the circuits of commit 2fd2e7a. CPU minutes are
+ngspice's user time of one whole run, and every figure is from the
+schematic.
 
 .. list-table::
    :header-rows: 1
@@ -162,3 +166,15 @@ a time constant of about 10 us at ss (unity gain at 15.5 kHz in ``loop``). Sampl
 phase 0.5 ms later, and gave the same offset (0.192267 mV) and the same
 levels, so the figures do not depend on the starting state. The operating
 point itself is left as it is.
+
+1.9 Mapped logic missing at the outer corners
+---------------------------------------------
+
+The first CI run of the leaner logic stopped every ``code_error`` run at ss
+and ff with "schematic of lumen_sar: there is no file
+circuits/lumen_sar.spice". ``signoff`` took the ``netlist`` key of the
+``lumen_sar`` cell in a run of one corner, but looked for the library's
+schematic pattern in a run of several. The mapped netlist is now given as
+the cell's ``schematic``, which every corner reads, and the next CI run
+converted at all three corners.
+

@@ -196,11 +196,9 @@ def write_spice(ports, aliases, instances, kit_ports, source):
             elif re.fullmatch(r"\d+'[bh][01xz]+", net):
                 raise NetlistError(f"{instance} ({cell}) pin {pin} is tied to constant {net}")
             else:
-                nodes.append(name_of(net))
-                if pin not in outputs:
-                    fanout[name_of(net)] = fanout.get(name_of(net), 0) + 1
-                else:
-                    fanout.setdefault(name_of(net), 0)
+                node = name_of(net)
+                nodes.append(node)
+                fanout[node] = fanout.get(node, 0) + (pin not in outputs)
         unknown = set(pins) - set(order)
         if unknown:
             raise NetlistError(f"{instance} ({cell}) has pins {sorted(unknown)} not in the kit")
