@@ -113,8 +113,8 @@ it. A run that does not exist yet is named as a row of ``signoff/pending``.
      - minor
      - One ``convert`` run is timed and the whole CI run is timed.
      - ``doc/records.rst`` holds the CPU time of one ``convert`` run (6.9
-       to 8.5 minutes) and the wall time of the whole CI run (23.8 minutes
-       on 8 cores, 164.6 CPU minutes). ``cpu_budget`` in
+       to 8.5 minutes) and the wall time of the whole CI run (23.8 to 32.3
+       minutes on 8 cores, 164.6 to 197.9 CPU minutes). ``cpu_budget`` in
        ``signoff/pending``.
 
 2 Later changes

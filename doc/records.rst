@@ -97,9 +97,11 @@ The next table lists the measured run times on this machine, which has
    * - the same CI run on commit 8ef6435, with ``make convert`` running
        alongside
      - 30.1 minutes wall, 189.9 CPU minutes
+   * - the same CI run on commit 4310e41, alone
+     - 32.3 minutes wall, 197.9 CPU minutes
 
 The plan budgets 5 CPU minutes a conversion, so one ``convert`` run is over
 its budget (design note 1.7). CI was not run on 2 cores. Half the CPU time
-of the two CI runs gives 82 and 95 minutes, the least wall time that 2 cores
-can reach, against the 120 minutes allowed. The CPU time grows when the
-cores are shared, as the second run shows.
+of the three CI runs gives 82 to 99 minutes, the least wall time that
+2 cores can reach, against the 120 minutes allowed. The same commit's CPU
+time varies by a fifth between runs on this machine.

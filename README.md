@@ -20,7 +20,8 @@ model does not exist yet.
 
 The next table lists each row of the specification with its worst figure
 over the corners it runs at. All figures come from `signoff run
-signoff/lumen.toml` in the CI run of commit 6d699b2, on the schematic.
+signoff/lumen.toml` in the CI run of commit 6d699b2, on the schematic. The
+CI run of commit 4310e41 gave the same figures.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -92,6 +93,6 @@ The following table lists where each part lives.
 ## 4 Run time
 
 On this machine (8 cores), one conversion takes 6.9 to 8.5 CPU minutes and
-the whole CI run 23.8 minutes, with 164.6 CPU minutes in all
-(`doc/records.rst`). A conversion is over the 5 CPU minutes of the plan's
-budget, which stays open in `signoff/pending`.
+the whole CI run 23.8 to 32.3 minutes, with 164.6 to 197.9 CPU minutes in
+all (`doc/records.rst`). A conversion is over the 5 CPU minutes of the
+plan's budget, which stays open in `signoff/pending`.
