@@ -19,6 +19,10 @@ TOP = "w=5     l=20    ad=1.45   as=1.45   pd=10.58  ps=10.58"
 BOTTOM = "w=5     l=2     ad=1.45   as=1.45   pd=10.58  ps=10.58"
 SWITCH = "w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42"
 
+# integrator MIM side in um, sized with the node_cap bench
+MIM_W = 18
+MIM_L = 18
+
 
 def unit(name, source, drain, gate="iref"):
     """One self-cascoded PMOS unit as two instance lines."""
@@ -76,8 +80,9 @@ def netlist():
         lines.append(device(f"XS{tag}d", leg, select_b, "dump", "vss", NFET, SWITCH))
 
     lines += ["", ruled("Integrator"),
-              "* 1 pF, bottom plate on vss, node on the top plate",
-              "XC1  node  vss  sky130_fd_pr__cap_mim_m3_1  w=22.2  l=22.2",
+              "* about 0.65 pF, so the node carries 1.4 to 1.6 pF (node_cap bench)",
+              "* bottom plate on vss, node on the top plate",
+              f"XC1  node  vss  sky130_fd_pr__cap_mim_m3_1  w={MIM_W}  l={MIM_L}",
               "", ruled("Reset switch"),
               "* T switch: the middle net goes to dump while open, so the node's",
               "* switch sees only the node-to-dump difference when az swings to a rail",
