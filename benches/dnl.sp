@@ -4,6 +4,9 @@ lumen_core leg currents for array DNL and gain
 * dnl.sp  Leg currents with node and dump at the trip level
 * ----------------------------------------------------------------------
 
+* the core's own configuration lists no comparator
+.include circuits/lumen_comparator.spice
+
 * ---- Parameters ----------------------------------------------------------
 .param iref = 508p
 

@@ -8,7 +8,10 @@ import pathlib
 
 UNITS_DIODE = 64
 LEG_BITS = 6
-DUMMIES = 8
+# dummies of the drawn ring: the row ends share the iref gate, the rows
+# above and below have their gates on vdd
+DUMMIES_IREF = 6
+DUMMIES_VDD = 90
 
 PFET = "sky130_fd_pr__pfet_01v8"
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -29,6 +32,14 @@ def unit(name, source, drain, gate="iref"):
     return [
         device(f"X{name}a", f"{name}_m", gate, source, "vdd", PFET, TOP),
         device(f"X{name}b", drain, gate, f"{name}_m", "vdd", PFET, BOTTOM),
+    ]
+
+
+def dummy(name, gate):
+    """One dummy unit with source, middle and drain on vdd."""
+    return [
+        device(f"X{name}a", "vdd", gate, "vdd", "vdd", PFET, TOP),
+        device(f"X{name}b", "vdd", gate, "vdd", "vdd", PFET, BOTTOM),
     ]
 
 
@@ -68,9 +79,11 @@ def netlist():
     lines += unit("Hu0", "vdd", "ped_mid")
     lines += unit("Hu1", "ped_mid", "legh")
 
-    lines += ["", ruled("Dummies"), "* shorted units of the array's edge"]
-    for index in range(DUMMIES):
-        lines += unit(f"Y{index}", "vdd", "vdd", gate="vdd")
+    lines += ["", ruled("Dummies"), "* shorted units of the ring around the array"]
+    for index in range(DUMMIES_IREF):
+        lines += dummy(f"Y{index}", "iref")
+    for index in range(DUMMIES_IREF, DUMMIES_IREF + DUMMIES_VDD):
+        lines += dummy(f"Y{index}", "vdd")
 
     lines += ["", ruled("Steering pairs"),
               "* NMOS, because a PMOS with its gate at vss holds the MSB drain above 0.6 V"]
@@ -88,15 +101,7 @@ def netlist():
               "* switch sees only the node-to-dump difference when az swings to a rail",
               device("XR1", "az", "rst", "rst_m", "vss", NFET, SWITCH),
               device("XR2", "rst_m", "rst", "node", "vss", NFET, SWITCH),
-              device("XR3", "rst_m", "rst_b", "dump", "vss", NFET, SWITCH),
-              "", ruled("Wire loads (estimate)"),
-              "* removed once the block is drawn and extracted",
-              "Cw_iref   iref    vss  150f",
-              "Cw_node   node    vss  40f",
-              "Cw_dump   dump    vss  40f",
-              "Cw_az     az      vss  10f"]
-    for net in ["rst", "rst_b", "selh", "selh_b"] + [f"sel{bit}" for bit in range(LEG_BITS)] + [f"sel_b{bit}" for bit in range(LEG_BITS)]:
-        lines.append(f"{'Cw_' + net:<9} {net:<7} vss  10f")
+              device("XR3", "rst_m", "rst_b", "dump", "vss", NFET, SWITCH)]
     lines += ["", ".ends lumen_core", ""]
     return "\n".join(lines)
 

@@ -178,3 +178,16 @@ schematic pattern in a run of several. The mapped netlist is now given as
 the cell's ``schematic``, which every corner reads, and the next CI run
 converted at all three corners.
 
+
+1.10 Node capacitance from a supply ramp
+----------------------------------------
+
+The first ``node_cap`` bench started from a supply ramp and measured the
+node with the MSB leg selected 2 ms later. It read 3.49 pF, because the
+shared mirror gate carries tens of pF that 508 pA charges with a time
+constant near 1 ms, so the leg current was still falling during the
+windows. The bench now starts from the operating point. With the 1 pF MIM
+(22.2 um sides) the node carried 1.71 pF with every leg on the dump and
+1.95 pF with the MSB leg on the node, at tt. The MIM now has 18 um sides,
+which gives 1.36 and 1.58 pF at tt (1.43 and 1.64 pF at ss, 1.28 and
+1.50 pF at ff), on the schematic with its estimated wire loads.
