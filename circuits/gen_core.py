@@ -101,6 +101,9 @@ def netlist():
               "* switch sees only the node-to-dump difference when az swings to a rail",
               device("XR1", "az", "rst", "rst_m", "vss", NFET, SWITCH),
               device("XR2", "rst_m", "rst", "node", "vss", NFET, SWITCH),
+              "* dummy on the node, turned on by rst_b as XR2 turns off, takes back",
+              "* most of the charge that XR2 and the rst edge put on the node",
+              device("XR4", "node", "rst_b", "node", "vss", NFET, SWITCH),
               device("XR3", "rst_m", "rst_b", "dump", "vss", NFET, SWITCH)]
     lines += ["", ".ends lumen_core", ""]
     return "\n".join(lines)

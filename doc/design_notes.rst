@@ -191,3 +191,27 @@ windows. The bench now starts from the operating point. With the 1 pF MIM
 1.95 pF with the MSB leg on the node, at tt. The MIM now has 18 um sides,
 which gives 1.36 and 1.58 pF at tt (1.43 and 1.64 pF at ss, 1.28 and
 1.50 pF at ff), on the schematic with its estimated wire loads.
+
+1.11 Offset of the reset switch's charge
+----------------------------------------
+
+With the smaller MIM of 1.10 and the extracted core, the ``offset`` row
+read 1.199 mV at ff (worst of 30 samples, limit 1.3 mV), and the nominal
+1.128 mV, of which 0.92 mV was the drop of the node when ``rst`` fell. The
+charge that moves the node is fixed, so the drop grew as the node lost
+capacitance. Doubling XR2 and adding a half-size dummy barely moved it
+(0.93 to 0.82 mV nominal at ff on the schematic core), so XR2's channel
+charge is not the whole of it. A dummy NMOS of XR2's size with drain and
+source on the node and its gate on ``rst_b`` (XR4) takes back most of the
+charge and left 0.33 mV at ff, 0.21 mV at tt and 0.06 mV at ss on the
+schematic core. XR4 is drawn as a second gate at the node end of the reset
+strip.
+
+At ss the node then settles 0.09 mV above its trip level after release,
+and the ``offset`` bench, which assumed a node that starts below the
+threshold, rejected the run on its sense check. The bench now pulls the
+node about 3 mV down for 0.1 ms at the start of each rising window, so the
+flip is approached from below whatever the sign, and takes each ramp rate
+from the node itself. Its nominal figures on the extracted core are
+0.30 mV at tt, 0.03 mV at ss and 0.53 mV at ff (``signoff sim`` of the
+working tree after commit c7cd84e).

@@ -268,9 +268,14 @@ def switches():
     legs = ["legh"] + [f"leg{bit}" for bit in range(gen_core.LEG_BITS)]
     leg_track = {net: y - 3.0 - 0.8 * index for index, net in enumerate(legs)}
 
-    # reset T: XR1 from az to rst_m, then XR3 and XR2 in one strip
+    # reset T: XR1 from az to rst_m, then XR3, XR2 and the dummy XR4 in one strip
+    dummy_gate, dummy_y, dummy_end = y + 1.8, y + 2.245, y + 2.39
     strip(SWITCH_X, y + 0.75, y + 1.9, [y + 1.0, y + 1.65])
-    strip(reset, y, node_end, [dump_y, leg_y, node_y])
+    strip(reset, y, dummy_end, [dump_y, leg_y, node_y, dummy_y])
+    metal_contact(reset + 0.21, dummy_y)
+    rect("nsdm", reset - 0.125, y + 1.9, reset + 0.545, dummy_end + 0.125)
+    rect("poly", reset - 0.13, dummy_gate, reset + 1.295, dummy_gate + 0.15)
+    rect("poly", reset + 1.145, lower[1], reset + 1.295, dummy_gate + 0.15)
     rect("li", SWITCH_X + 0.045, y + 0.85, reset + 0.375, y + 1.10)
     rect("poly", SWITCH_X - 0.13, upper[0], reset + 0.55, upper[0] + 0.15)
     pad(reset - 0.8, upper[1], (reset - 0.8, upper[0], reset + 0.55))
