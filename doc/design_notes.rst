@@ -164,8 +164,9 @@ ngspice's transient fallback, because gmin and source stepping failed at
 for 0.3 ms before its first release, and the auto-zero loop settles with
 a time constant of about 10 us at ss (unity gain at 15.5 kHz in ``loop``). Sample 1 at ss was run again with every
 phase 0.5 ms later, and gave the same offset (0.192267 mV) and the same
-levels, so the figures do not depend on the starting state. The operating
-point itself is left as it is.
+levels, so the figures do not depend on the starting state. The bench now
+biases its comparator from ``lumen_bias`` and starts from a supply ramp
+without an operating point (``uic``), so no sample falls back.
 
 1.9 Mapped logic missing at the outer corners
 ---------------------------------------------
