@@ -11,6 +11,7 @@ lumen whole-circuit conversion at one photocurrent
 .param iref = 508p
 .param period = 0.5m
 .param start = 10u
+.param clock_start = 40u
 
 * ---- Sources -------------------------------------------------------------
 Vdd     vdd_src  0        {vdd}
@@ -22,8 +23,10 @@ Cref    iref     0        1p
 
 * clock and enable from the chip's logic, through its output impedance,
 * with 200 ps edges. The pulse's corners are breakpoints, so ngspice enters
-* each edge with steps of 20 ps or less.
-Vclk    clk_src  0        pulse 0 {vdd} {5*start} 200p 200p {period/2-200p} {period}
+* each edge with steps of 20 ps or less. The clock starts at 40 us because
+* with a 50 us delay ngspice dropped the breakpoint that ends the rise at
+* 2.05 ms and crossed that edge in one step of 1 to 28 ns.
+Vclk    clk_src  0        pulse 0 {vdd} {clock_start} 200p 200p {period/2-200p} {period}
 Rclk    clk_src  clk      2k
 Ven     en_src   0        pwl 0 0 {start} 0 {start+20n} {vdd}
 Ren     en_src   en       2k
@@ -43,14 +46,14 @@ Cl5     code5    0        5f
 Clv     valid    0        5f
 
 * ---- Measures ------------------------------------------------------------
-* The first code is valid at 6.55 ms, and is read half a period later.
+* The first code is valid at 6.54 ms, and is read half a period later.
 * KLU only changes the solver, and saves a third of the CPU time. Steps are
 * held to 2 us, because after 20 us steps ngspice crossed a clock edge in a
 * way that left a flop in its old state.
 .options klu
 .control
-save v(en) v(valid) i(vdd) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(pd) v(clk)
+save v(en) v(valid) i(vdd) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(pd) v(clk) v(xlumen.cmp)
 tran 10u 6.9m 0 2u
-write convert.raw v(en) v(valid) i(vdd) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(pd) v(clk)
+write convert.raw v(en) v(valid) i(vdd) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(pd) v(clk) v(xlumen.cmp)
 .endc
 .end

@@ -13,8 +13,12 @@ from .raw import read_traces
 
 IREF = 508e-12
 PERIOD = 0.5e-3
-CONVERSION = 12 * PERIOD
+CYCLES = 12
+CONVERSION = CYCLES * PERIOD
 LATENCY = 14
+CMP = "v(xlumen.cmp)"
+NODE = "v(pd)"
+DECISIONS = "decisions.csv"
 
 
 def edges(time, wave, level, rising=True):
@@ -63,7 +67,11 @@ def first_result(time, traces, vdd):
 
 
 def check_latency(time, traces, vdd, ready):
-    """valid must rise at the 14th rising clock edge after en rises."""
+    """valid must rise at the 14th rising clock edge after en rises.
+
+    Returns the closing edges of the 12 cycles of the conversion that ends
+    there, R5 first.
+    """
     en_rises = edges(time, traces["v(en)"], vdd / 2, rising=True)
     if en_rises.size == 0:
         raise MeasureError("en never rises")
@@ -74,6 +82,55 @@ def check_latency(time, traces, vdd, ready):
     if abs(ready - clock[LATENCY - 1]) > 0.01 * PERIOD:
         raise MeasureError(f"valid rises at {ready * 1e3:.3f} ms, not at the clock edge "
                            f"{LATENCY} after en ({clock[LATENCY - 1] * 1e3:.3f} ms)")
+    return clock[LATENCY - CYCLES:LATENCY]
+
+
+# ---- Decisions ---------------------------------------------------------
+
+def cycle_names():
+    return [f"{kind}{bit}" for bit in range(BITS - 1, -1, -1) for kind in "RI"]
+
+
+def decisions(time, traces, vdd, closing):
+    """cmp and the node just before each closing edge, and the code they give.
+
+    A bit is set when cmp is low at the edge that closes its integration
+    cycle. Rows are (cycle, edge, node, cmp), with cmp None for reset cycles.
+    """
+    if len(closing) != CYCLES:
+        raise MeasureError(f"expected {CYCLES} closing edges, got {len(closing)}")
+    rows = []
+    bits = [0] * BITS
+    for name, edge in zip(cycle_names(), closing):
+        index = last_point_before(time, traces["v(clk)"], vdd, edge)
+        node = float(traces[NODE][index])
+        level = None
+        if name.startswith("I"):
+            level = logic_level(traces[CMP][index], vdd)
+            bits[int(name[1:])] = 1 - level
+        rows.append((name, edge, node, level))
+    return code_from_bits(bits), rows
+
+
+def last_point_before(time, clock, vdd, edge):
+    """Index of the last time point before the clock starts to rise.
+
+    ngspice sometimes crosses a clock edge in one step of a few ns, so a
+    value interpolated just before the crossing would mix in the node's
+    response to the edge. The node already moves a few uV while the clock
+    passes 3 % of the supply, so the point must lie below 1 %.
+    """
+    low = np.nonzero((time < edge) & (clock < 0.01 * vdd))[0]
+    if low.size == 0:
+        raise MeasureError(f"no time point before the clock edge at {edge * 1e3:.3f} ms")
+    return low[-1]
+
+
+def write_decisions(path, rows):
+    lines = ["cycle,edge_s,node_v,cmp"]
+    for name, edge, node, level in rows:
+        lines.append(f"{name},{edge:.9e},{node:.9f},{'' if level is None else level}")
+    path.write_text("\n".join(lines) + "\n")
 
 
 def average_supply(time, current, start, stop):
@@ -98,10 +155,18 @@ def main():
     iph = float(os.environ["SIGNOFF_IPH"])
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    names = ["v(en)", "v(clk)", "v(valid)", "i(vdd)"] + [f"v(code{bit})" for bit in range(BITS)]
+    names = ["v(en)", "v(clk)", "v(valid)", "i(vdd)", CMP, NODE]
+    names += [f"v(code{bit})" for bit in range(BITS)]
     time, traces = read_traces(folder / "convert.raw", names)
     code, ready = first_result(time, traces, vdd)
-    check_latency(time, traces, vdd, ready)
+    closing = check_latency(time, traces, vdd, ready)
+
+    # a flop that switched on a wrong edge shows as a code the decisions do not give
+    decided, rows = decisions(time, traces, vdd, closing)
+    if decided != code:
+        raise MeasureError(f"cmp at the closing edges gives code {decided}, "
+                           f"the code pins read {code}")
+    write_decisions(folder / DECISIONS, rows)
 
     # the conversion that gave this code ends at the rise of valid
     supply = -average_supply(time, traces["i(vdd)"], ready - CONVERSION, ready)

@@ -2,7 +2,7 @@
 # checks.mk  Long runs outside CI, recorded in doc/records.rst
 # ----------------------------------------------------------------------
 
-.PHONY: accuracy edges
+.PHONY: accuracy chgtol edges
 TIGHT   := build/accuracy/lumen.toml
 SUMMARY := grep -hE '^(leakage|dnl|convert) tt'
 
@@ -16,15 +16,57 @@ $(TIGHT): $(CONFIG)
 	sed -e 's/gmin=1e-15/gmin=1e-17/' -e 's/abstol=1e-16/abstol=1e-18/' $< > $@
 	grep -q 'gmin=1e-17 abstol=1e-18' $@
 
-build/accuracy/%.log: all $(TIGHT)
+build/accuracy/default.log build/accuracy/tight.log: build/accuracy/%.log: all $(TIGHT)
 	config=$(if $(filter tight,$*),$(TIGHT),$(CONFIG)); \
 	for bench in leakage "dnl --samples 0" "convert --at iph=4.8e-10"; do \
 	  $(SIGNOFF) sim $$config $$bench --corner tt --out build/accuracy/$*/$${bench%% *}; \
 	done > $@.part 2>&1; \
 	test $$($(SUMMARY) $@.part | grep -c =) -eq 3 && mv $@.part $@
 
-accuracy: build/accuracy/default.log build/accuracy/tight.log
+accuracy: build/accuracy/default.log build/accuracy/tight.log chgtol
 	@for setting in default tight; do echo "== $$setting"; $(SUMMARY) build/accuracy/$$setting.log; done
+
+# ---- Looser chgtol --------------------------------------------------------
+# A candidate replaces the reference only when every conversion below keeps
+# its decisions and the node before each closing edge within 50 uV, and the
+# short benches move by less than 1 % of their limits. Run with make -j4.
+CHGTOL    := build/accuracy/chgtol
+REFERENCE := 1e-19
+CANDIDATE ?= 1e-18
+CONVERSIONS := $(foreach corner,tt ss ff,$(foreach iph,1.6e-11 1e-10 2.5e-10 4.8e-10,convert_$(corner)_$(iph))) \
+               $(foreach iph,0 1.666875e-10 3.33375e-10 1e-9,convert_tt_$(iph)) \
+               convert_ss_4.555e-10
+SHORT := dnl_tt $(foreach corner,tt ss ff,leakage_$(corner) offset_$(corner) loop_$(corner) \
+           startup_$(corner)_1e-4 startup_$(corner)_1)
+RUNS   = $(foreach run,$(CONVERSIONS) $(SHORT),$(CHGTOL)/$(1)/$(run).log)
+
+$(CHGTOL)/$(REFERENCE).toml $(CHGTOL)/$(CANDIDATE).toml: $(CHGTOL)/%.toml: $(CONFIG)
+	mkdir -p $(CHGTOL)
+	sed 's/ chgtol=$(REFERENCE) / chgtol=$* /' $< > $@
+	grep -q ' chgtol=$* ' $@
+
+# Run names are BENCH_CORNER[_POINT]. The log is kept even when signoff sim
+# exits non-zero, because a point outside a row does so, and the comparison
+# fails every run that printed no figures.
+$(CHGTOL)/%.log: | all $(CHGTOL)/$(REFERENCE).toml $(CHGTOL)/$(CANDIDATE).toml
+	mkdir -p $(@D)
+	set -- $$(echo $(*F) | tr _ ' '); \
+	case $$1 in \
+	  convert) extra="--at iph=$$3" ;; \
+	  leakage) extra="--at temp=70" ;; \
+	  startup) extra="--at ramp=$$3" ;; \
+	  dnl|offset) extra="--samples 0" ;; \
+	  *) extra="" ;; \
+	esac; \
+	/usr/bin/time -f 'rusage user_s=%U sys_s=%S wall_s=%e' -o $(CHGTOL)/$*.time \
+	  $(SIGNOFF) sim $(CHGTOL)/$(*D).toml $$1 --corner $$2 $$extra \
+	  --out $(CHGTOL)/$* > $@.part 2>&1; \
+	mv $@.part $@
+
+chgtol: $(call RUNS,$(REFERENCE)) $(call RUNS,$(CANDIDATE))
+	$(PYTHON) -m lumen.accuracy $(CHGTOL)/$(REFERENCE) $(CHGTOL)/$(CANDIDATE) \
+	  $(CONVERSIONS) $(SHORT) > $(CHGTOL)/$(CANDIDATE).txt; \
+	status=$$?; cat $(CHGTOL)/$(CANDIDATE).txt; exit $$status
 
 # ---- Rounding edge at 16 pA -----------------------------------------------
 edges: all
