@@ -216,3 +216,16 @@ flip is approached from below whatever the sign, and takes each ramp rate
 from the node itself. Its nominal figures on the extracted core are
 0.30 mV at tt, 0.03 mV at ss and 0.53 mV at ff (``signoff sim`` of the
 working tree after commit c7cd84e).
+
+1.12 Node junction area of the extracted dummy
+----------------------------------------------
+
+With XR4 drawn, ``leakage`` on the extracted core rose from 0.576 to
+1.480 pA at 70 C, the same at every process corner, while the schematic
+rose only from 0.576 to 0.719 pA. The extracted netlist gives the node
+2.33 um² of junction against 1.21 um² drawn. Magic puts the node's whole
+diffusion (1.205 um², 13.3 um of perimeter) on the source of XR4, whose
+source and drain are both on the node, and still gives every other device
+its own share. The extracted figure therefore overstates the leakage by
+about 0.76 pA. It stays on the safe side of the 4 pA limit and is left as
+it is.

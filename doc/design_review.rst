@@ -166,3 +166,85 @@ what the review found.
        leg pulses, and no select moves where ``rst`` falls.
      - ``function_typical`` at 21·Iu (code 010101) on the kit's cell
        transistors.
+
+3 Review of the first cut
+=========================
+
+The first cut, with every block as transistors and the logic as kit cells,
+was read as netlists and waveforms and probed at conversions that no
+project file names. One more reading covered the changed plan (node
+capacitance, simulator options, core layout, model, flow and CPU budget).
+The findings and what now covers each are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - At 250 pA the I4 window moved the node 32.8 mV, so the node carried
+       about 1.9 pF instead of 1.5 pF. An LSB then moves it 2.1 mV, and
+       the 1.3 mV offset limit is 0.62 LSB instead of 0.49.
+     - serious
+     - The MIM has 18 um sides instead of 22.2 um (design note 1.10). The
+       extracted node carries 1.35 pF with every leg on the dump and
+       1.81 pF with the MSB leg on it, at tt.
+     - ``node_cap`` bench, printed at every corner in CI, and kept for
+       the model.
+   * - 17
+     - ``offset`` and ``dnl`` biased their comparator from 5 nA bench
+       sources, so the corners did not move its bias, and every ``offset``
+       sample at ss began from ngspice's transient fallback.
+     - minor
+     - ``offset`` biases the comparator from ``lumen_bias`` and starts
+       from a supply ramp without an operating point. ``dnl`` keeps its
+       bench bias, because it only sets the level at which the legs are
+       measured (design note 1.5).
+     - ``offset`` over 30 samples at every corner. The crossing runs.
+   * - 18
+     - At ``chgtol=1e-16`` a conversion at ss and 455.5 pA read 60 instead
+       of 57, because a kit flop changed state on a falling clock edge.
+       A code comparison cannot see this.
+     - serious
+     - The ``convert`` post rebuilds the code from ``cmp`` at each closing
+       edge of the conversion and fails when the code pins disagree. A
+       looser ``chgtol`` is taken only when ``make accuracy`` shows every
+       decision and node level unmoved.
+     - Every ``convert`` run. ``make accuracy`` (``doc/records.rst``).
+   * - 19
+     - The model's equation added the residual offset, while
+       ``offset_mv`` is the rise that flips ``out``, and it took the
+       leakage as a magnitude while the node's junctions sink current.
+     - serious
+     - The decision is the sign of the excursion less the offset, with
+       the signed net current into the node. ``offset`` now prints a
+       signed figure that may be negative (design note 1.11).
+     - Waits for the model (``model`` in ``signoff/pending``).
+   * - 20
+     - About 4 um of ``rst`` beside the node at minimum spacing couples
+       the 0.36 fF that uses up the room under the offset limit.
+     - serious
+     - ``rst`` and ``rst_b`` run down either side of the node contact
+       at 1.01 um, and the node bus runs under a metal2 plate on
+       ``dump``. The extracted wire coupling to the node is 0.029 fF from
+       ``rst`` and 0.035 fF from ``rst_b``. The switch's own charge is
+       taken back by the dummy XR4 (design note 1.11).
+     - ``offset`` on the extracted core at every corner.
+   * - 21
+     - The stock flow resynthesises the RTL and buffers every port, so the
+       routed ``lumen_sar`` puts other cells on ``cmp`` than the benches
+       load ``out`` with.
+     - minor
+     - The flow takes the mapped netlist with its ports unbuffered.
+     - Waits for the flow (``flow`` in ``signoff/pending``).
+   * - 22
+     - The CPU budget left out the faults' reruns and the model's
+       conversions.
+     - minor
+     - Every conversion is counted, and the budget is replaced by the
+       measured CPU time of each CI run.
+     - ``doc/records.rst``, and ``cpu_budget`` in ``signoff/pending``.

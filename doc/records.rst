@@ -5,12 +5,15 @@ goose-lumen run records
 1 Runs outside CI
 =================
 
-The runs below are too long for CI and are kept as make targets. Every
-figure comes from the schematic of the analog blocks with estimated wire
-loads and the kit's cell transistors for the logic, at tt (1.8 V, 27 C).
+The runs below are too long for CI and are kept as make targets. The logic
+is always the kit's cell transistors. Each section names the view of the
+analog blocks and the commit that its runs were made on.
 
 1.1 Simulator accuracy
 ----------------------
+
+The runs of this section were made on the schematic with estimated wire
+loads, at tt (1.8 V, 27 C).
 
 ``make -j2 accuracy`` runs ``leakage``, one nominal ``dnl`` sample and
 ``convert`` at 480 pA twice, with the project's options and with gmin and
@@ -50,6 +53,9 @@ commit 2fd2e7a.
 1.2 Rounding edge at 16 pA
 --------------------------
 
+The runs of this section were made on the schematic with estimated wire
+loads, at tt (1.8 V, 27 C).
+
 ``make edges`` converts 15.9 and 16.1 pA, on either side of the 16 pA test
 point (2.016 LSB). With the floor transfer of the first plan, 16 pA lay
 0.016 LSB above the step from code 1 to code 2 (finding 1). With the
@@ -74,6 +80,191 @@ are listed in the next table.
      - −0.0283
 
 Both read code 2, as they must. The runs were made on commit 2fd2e7a.
+
+1.3 Crossings of the ranges
+---------------------------
+
+``make crossings`` runs each block's shortest bench once at four crossings
+of the specification's ranges, defined in ``checks/crossings.toml``, which
+CI does not run. The corners are listed in the next table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - ``ss_cold_1v9``
+     - ss
+     - 1.9 V
+     - 0 C
+     - high
+   * - ``ff_hot_1v5``
+     - ff
+     - 1.5 V
+     - 70 C
+     - low
+   * - ``ff_rc_high``
+     - ff
+     - 1.9 V
+     - 70 C
+     - high
+   * - ``ss_rc_low``
+     - ss
+     - 1.5 V
+     - 0 C
+     - low
+
+The block benches were run again on the extracted core with the dummy XR4
+(commit 44b70e9), nominal, and give the figures below. ``dnl`` and
+``offset`` are judged against their limits by reading, because their rows
+take 30 mismatch samples and these runs take none.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ``ss_cold_1v9``
+     - ``ff_hot_1v5``
+     - ``ff_rc_high``
+     - ``ss_rc_low``
+     - Limit
+   * - ``dnl.dnl_lsb``
+     - 0.0004
+     - 0.0557
+     - 0.0556
+     - 0.0005
+     - 0.5
+   * - ``offset.offset_mv``
+     - 0.251
+     - 0.244
+     - 0.536
+     - −0.050
+     - ±1.3
+   * - ``offset.trip_mv``
+     - 467.8
+     - 375.3
+     - 363.5
+     - 476.9
+     -
+   * - ``loop.phase_margin_deg``
+     - 88.9
+     - 88.7
+     - 88.9
+     - 88.6
+     - at least 60
+   * - ``startup.startup_ms``, 0.1 ms ramp
+     - 0.029
+     - 0.014
+     - 0.026
+     - 0.020
+     - 1
+   * - ``startup.startup_ms``, 1 s ramp
+     - 0
+     - 0
+     - 0
+     - 0
+     - 1
+   * - ``leakage.leak_pa``, 70 C
+     - 1.480
+     - 1.479
+     - 1.480
+     - 1.480
+     - 4
+   * - ``node_cap.node_cap_pf``, legs on the dump
+     - 1.449
+     - 1.267
+     - 1.446
+     - 1.269
+     -
+   * - ``node_cap.node_cap_msb_pf``, MSB leg on the node
+     - 1.839
+     - 1.613
+     - 1.899
+     - 1.691
+     -
+
+Every block works at every crossing. The leakage includes about 0.76 pA
+that the extraction adds on XR4 (design note 1.12). The 1 s ramp reads
+0 ms because the bias has settled before ``vdd`` reaches 95 %.
+
+The conversions ran at the crossings with the lowest and the highest trip
+level, on the extracted core of commit c7cd84e, before XR4 was added. They
+are listed in the next table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Photocurrent
+     - Code
+     - ``code_error_lsb``
+     - ``supply_na``
+   * - ``ff_rc_high``
+     - 250 pA
+     - 32
+     - 0.504
+     - 30.5
+   * - ``ff_rc_high``
+     - 480 pA
+     - 61
+     - 0.528
+     - 29.8
+   * - ``ss_rc_low``
+     - 250 pA
+     - 32
+     - 0.504
+     - 29.7
+   * - ``ss_rc_low``
+     - 480 pA
+     - 60
+     - −0.472
+     - 29.6
+
+Each lies within the ±2 LSB of the corners.
+
+1.4 Headroom of the legs
+------------------------
+
+The ``headroom`` bench of ``checks/crossings.toml`` holds every leg and the
+pedestal on the node at its trip level plus 167 mV, at ss and 1.5 V, on the
+schematic core (commit c7cd84e, operating point). Device a is the unit's
+current-setting device (20 um long), device b its drain-side device. The
+figures are listed in the next table, in mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - 0 C
+     - 70 C
+   * - Trip level, node
+     - 468.6, 635.6
+     - 402.4, 569.4
+   * - ``iref``, diode source-gate voltage
+     - 799.1, 700.9
+     - 959.1, 540.9
+   * - MSB unit, source-drain voltage
+     - 864.4
+     - 930.6
+   * - MSB device a, source-drain voltage and vdsat
+     - 60.0, 36.1
+     - 71.1, 45.3
+   * - MSB device b, source-drain voltage and vdsat
+     - 804.3, 37.3
+     - 859.5, 46.8
+   * - Smallest margin of device b over legs 0 to 5
+     - 767.1
+     - 812.6
+   * - Pedestal, lower unit's device b margin
+     - 752.0
+     - 797.8
+
+The MSB unit keeps 864 mV across it at 0 C, above the 0.7 V that the
+headroom budget asks for. Device a has the least margin, about 24 mV over
+its vdsat, and that margin does not depend on the node.
 
 2 Run time
 ==========

@@ -20,6 +20,8 @@ FIGURES = {
     "startup": "startup_ms",
 }
 SUMMARY = re.compile(r"^(\w+) (\w+)[^:]*: (.+)$")
+# signoff sim ends a long line of figures with "and N more"
+ELIDED = re.compile(r" and \d+ more$")
 
 
 # ---- Run records -------------------------------------------------------
@@ -33,7 +35,8 @@ def printed_figures(log, bench, corner):
             continue
         if found is not None:
             raise MeasureError(f"{bench} {corner} printed two lines of figures")
-        pairs = [pair.partition("=") for pair in match.group(3).split(", ")]
+        shown = ELIDED.sub("", match.group(3))
+        pairs = [pair.partition("=") for pair in shown.split(", ")]
         if not all(sign for _, sign, _ in pairs):
             raise MeasureError(f"{bench} {corner} gave no figures: {match.group(3)}")
         found = {name.strip(): float(value) for name, _, value in pairs}

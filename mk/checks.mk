@@ -32,7 +32,7 @@ accuracy: build/accuracy/default.log build/accuracy/tight.log chgtol
 # short benches move by less than 1 % of their limits. Run with make -j4.
 CHGTOL    := build/accuracy/chgtol
 REFERENCE := 1e-19
-CANDIDATE ?= 1e-18
+CANDIDATE ?= 1e-17
 CONVERSIONS := $(foreach corner,tt ss ff,$(foreach iph,1.6e-11 1e-10 2.5e-10 4.8e-10,convert_$(corner)_$(iph))) \
                $(foreach iph,0 1.666875e-10 3.33375e-10 1e-9,convert_tt_$(iph)) \
                convert_ss_4.555e-10
@@ -42,7 +42,7 @@ RUNS   = $(foreach run,$(CONVERSIONS) $(SHORT),$(CHGTOL)/$(1)/$(run).log)
 
 $(CHGTOL)/$(REFERENCE).toml $(CHGTOL)/$(CANDIDATE).toml: $(CHGTOL)/%.toml: $(CONFIG)
 	mkdir -p $(CHGTOL)
-	sed 's/ chgtol=$(REFERENCE) / chgtol=$* /' $< > $@
+	sed 's/ chgtol=[0-9e.+-]* / chgtol=$* /' $< > $@
 	grep -q ' chgtol=$* ' $@
 
 # Run names are BENCH_CORNER[_POINT]. The log is kept even when signoff sim

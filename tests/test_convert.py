@@ -266,3 +266,24 @@ def test_run_without_figures_is_rejected(tmp_path, log):
     assert result.returncode != 0
     assert "figures" in result.stdout
     assert result.stdout.rstrip().endswith("rejected")
+
+
+def test_elided_figures_are_read_up_to_the_tail(tmp_path):
+    write_setting(tmp_path / "1e-19")
+    write_setting(tmp_path / "1e-18")
+    for setting, leak in (("1e-19", "0.5"), ("1e-18", "0.6")):
+        (tmp_path / setting / "leakage_ss.log").write_text(
+            f"leakage ss temp=70: trip_v=0.4, leak_pa={leak}, load_na=0.01 and 8 more\n")
+    result = compare_settings(tmp_path)
+    assert result.returncode != 0
+    assert "leak_pa moved" in result.stdout
+
+
+def test_figure_beyond_the_elided_tail_is_missing(tmp_path):
+    write_setting(tmp_path / "1e-19")
+    write_setting(tmp_path / "1e-18")
+    (tmp_path / "1e-18" / "leakage_ss.log").write_text(
+        "leakage ss temp=70: trip_v=0.4, net_pa=-0.5 and 1 more\n")
+    result = compare_settings(tmp_path)
+    assert result.returncode != 0
+    assert result.stdout.rstrip().endswith("rejected")

@@ -83,10 +83,12 @@ The following table lists where each part lives.
 | `circuits/` | hand-written SPICE of each block, and `gen_core.py`, which writes `lumen_core.spice` |
 | `rtl/` | `lumen_sar.sv` and its Yosys script |
 | `scripts/sar_netlist.py` | writes the mapped logic as the SPICE subcircuit `lumen_sar` under `build/` |
+| `layout/` | `lumen_core.py`, the gdstk script that draws the core, and its picture script |
 | `benches/` | ngspice decks of the rows |
 | `lumen/` | measurement code of the benches |
 | `sizing/` | gm/ID sweeps (`make gmid`) |
-| `signoff/` | configuration, locked limits and the pending list |
+| `signoff/` | configurations, locked limits and the pending list |
+| `checks/` | configuration of the crossing runs (`make crossings`), which CI does not run |
 | `tests/` | pytest tests, the logic testbench, cases and planted faults |
 | `doc/` | design review, design notes and run records |
 
