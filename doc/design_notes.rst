@@ -229,3 +229,19 @@ source and drain are both on the node, and still gives every other device
 its own share. The extracted figure therefore overstates the leakage by
 about 0.76 pA. It stays on the safe side of the 4 pA limit and is left as
 it is.
+
+1.13 Clock edge crossed in one step
+-----------------------------------
+
+At a clock delay of 50 us, ngspice dropped the breakpoint that ends the
+clock's rise at 2.05 ms, which closes R4, in every ``convert`` run and at
+every ``chgtol``, and crossed that 200 ps edge in one step of 0.07 to
+2.8 ns. The node at that edge moved by 42 uV in the ``chgtol=1e-19`` run
+itself and by up to 235 uV between settings, and at ``chgtol=1e-17`` a
+flop missed the edge at ss and 250 pA. A pulse source into an RC load
+alone shows it at some delays and not at others, which points to rounding
+in the pulse's period arithmetic. The clock now starts at 40 us, where
+every edge is crossed in steps of 6 ps or less, and no code changed. The
+``convert`` post samples ``cmp`` and the node at the last time point before
+each clock edge starts to rise, because an interpolated sample inside a
+long step mixes in the node's response to the edge.

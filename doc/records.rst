@@ -266,6 +266,80 @@ The MSB unit keeps 864 mV across it at 0 C, above the 0.7 V that the
 headroom budget asks for. Device a has the least margin, about 24 mV over
 its vdsat, and that margin does not depend on the node.
 
+1.5 Looser chgtol
+-----------------
+
+``make chgtol CANDIDATE=X`` runs the conversions of the code rows (16, 100,
+250 and 480 pA at tt, ss and ff), of ``function_typical`` (0, 21 Iu, 42 Iu
+and 1 nA at tt) and ss at 455.5 pA, and the ``leakage``, nominal ``dnl``
+and ``offset``, ``loop`` and ``startup`` benches, once at ``chgtol=1e-19``
+and once at the candidate. ``lumen/accuracy.py`` accepts the candidate only
+when every decision and code is the same, the node before each of the 12
+closing edges stays within 50 uV, and every short-bench figure moves by less
+than 1 % of its limit.
+
+The first search ran on the schematic core of commit 30a5c08. With the
+clock starting at 50 us, ngspice dropped the breakpoint that ends the
+clock's rise at 2.05 ms in every run and crossed that edge in one step of
+0.07 to 2.8 ns, which moved the node at the I4 edge by up to 235 uV
+between settings, and at ``chgtol=1e-17`` a conversion at ss and 250 pA
+raised ``valid`` 2 ms early. Both 1e-18 and 1e-17 were rejected there. A
+bare pulse source into an RC load loses edges at delays of 20, 25, 30, 50
+and 100 us and none at 40 or 62.5 us, so the ``convert`` clock now starts
+at 40 us. On that bench both candidates were accepted (worst node 7.0 uV
+at 1e-18, 7.7 uV at 1e-17).
+
+The search was then run again on the extracted core with the dummy XR4
+(commit 44b70e9 with the parser change of 5c13f8e, eight simulations at a
+time), and ``chgtol=1e-17`` is accepted. The conversions are listed in the
+next table, with ngspice's CPU time of each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and photocurrent
+     - Code
+     - Same decisions
+     - Worst node shift
+     - CPU minutes at 1e-19
+     - CPU minutes at 1e-17
+   * - tt, 16 / 100 / 250 / 480 pA
+     - 2 / 13 / 31 / 60
+     - yes
+     - 0.5 / 28.9 / 2.6 / 0.3 uV
+     - 9.0 / 9.1 / 8.5 / 9.2
+     - 3.4 / 3.3 / 3.0 / 3.5
+   * - ss, 16 / 100 / 250 / 480 pA
+     - 2 / 13 / 32 / 60
+     - yes
+     - 3.5 / 1.5 / 13.9 / 1.0 uV
+     - 7.8 / 7.9 / 8.3 / 7.7
+     - 3.6 / 3.5 / 4.2 / 3.3
+   * - ff, 16 / 100 / 250 / 480 pA
+     - 2 / 13 / 32 / 61
+     - yes
+     - 1.6 / 2.0 / 3.0 / 0.5 uV
+     - 7.5 / 8.5 / 7.9 / 8.1
+     - 3.6 / 4.0 / 4.2 / 3.4
+   * - tt, 0 / 21 Iu / 42 Iu / 1 nA
+     - 0 / 21 / 42 / 63
+     - yes
+     - 0.6 / 0.9 / 0.4 / 4.4 uV
+     - 8.2 / 8.3 / 8.9 / 8.6
+     - 3.8 / 4.1 / 3.5 / 2.8
+   * - ss, 455.5 pA
+     - 57
+     - yes
+     - 2.3 uV
+     - 8.6
+     - 3.1
+
+The largest shift of a short-bench figure is the offset at ss, 0.0016 mV
+against the 0.013 mV allowed. Leakage, DNL, phase margin and start-up move
+by 3 us or less. The CPU times were taken with eight simulations sharing
+8 cores, and the same runs took about 40 % less on a lightly loaded
+machine.
+
 2 Run time
 ==========
 
