@@ -245,3 +245,19 @@ every edge is crossed in steps of 6 ps or less, and no code changed. The
 ``convert`` post samples ``cmp`` and the node at the last time point before
 each clock edge starts to rise, because an interpolated sample inside a
 long step mixes in the node's response to the edge.
+
+1.14 Planted fault hidden by track coupling
+-------------------------------------------
+
+On the extracted core the planted fault ``sel0_low``, which ties ``sel0`` to
+``vss`` in the top level, no longer fails ``function_typical``. The four
+conversions read 0, 21, 42 and 63 exactly (CI run of commit 5c13f8e). With
+both of its switches off, leg 0 charges its own track, and the extracted
+netlist gives that track 84.7 fF to ``leg1`` and 84.2 fF to ``legh`` out of
+186.8 fF, because the leg tracks run 0.52 um apart along every row. About
+90 % of the leg's current therefore couples into the tracks that are on the
+node. The I5 window at 21 Iu rose 21.7 mV against 21.9 mV without the
+fault, where a lost unit would take about 2.6 mV. The fault stays, and is
+listed in ``signoff/pending`` as a miss. Shielding the leg tracks from each
+other would make a dead select line visible and would also take the
+code-dependent part out of the node capacitance (``node_cap``).
