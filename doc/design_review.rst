@@ -105,17 +105,18 @@ it. A run that does not exist yet is named as a row of ``signoff/pending``.
        holds the MSB drain above 0.6 V.
      - minor
      - Self-cascoded units and NMOS steering switches.
-     - The crossing runs at ss, 1.5 V, 0 C and 70 C, which are not run yet
-       (``crossings`` in ``signoff/pending``).
+     - The ``headroom`` bench of ``make crossings`` at ss and 1.5 V, at
+       0 C and 70 C. The MSB unit keeps 864 mV across it at 0 C
+       (``doc/records.rst``, section 1.4).
    * - 12
      - The CPU budget rested on an unmeasured conversion time, and at
        about 9 minutes a conversion CI on 2 cores passes 120 minutes.
      - minor
      - One ``convert`` run is timed and the whole CI run is timed.
-     - ``doc/records.rst`` holds the CPU time of one ``convert`` run (6.9
-       to 8.5 minutes) and the wall time of the whole CI run (23.8 to 32.3
-       minutes on 8 cores, 164.6 to 197.9 CPU minutes). ``cpu_budget`` in
-       ``signoff/pending``.
+     - ``doc/records.rst`` holds the CPU time of one ``convert`` run (2.8
+       to 4.2 minutes at ``chgtol=1e-17``) and of each whole CI run
+       (149.7 CPU minutes and 21.2 minutes on 8 cores for commit
+       5c13f8e).
 
 2 Later changes
 ===============
@@ -247,4 +248,41 @@ The findings and what now covers each are listed below.
      - minor
      - Every conversion is counted, and the budget is replaced by the
        measured CPU time of each CI run.
-     - ``doc/records.rst``, and ``cpu_budget`` in ``signoff/pending``.
+     - ``doc/records.rst`` (149.7 CPU minutes for the CI run of commit
+       5c13f8e, about 183 with the model's conversions).
+
+4 Review of the reset dummy
+===========================
+
+The dummy XR4 on the node (design note 1.11) and the smaller MIM were
+reviewed against the requirements in the same way. The reviewer drove the
+reset pair from the kit cells that the mapped ``lumen_sar`` uses, with
+their loads, and ran a shortened ``offset`` deck on the extracted core at
+ff and ss. The overlap of ``rst`` and ``rst_b`` at release, the float at
+the start of each reset cycle, gate tunnelling and GIDL of XR4 at 70 C,
+and the room under the offset limit at 1.35 and 1.81 pF showed no fault.
+The finding is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - ``offset`` drives ``rst`` and ``rst_b`` with simultaneous 5 ns
+       ramps through 2 kohm. In the mapped logic ``rst_b`` is a
+       ``dfrtp_1`` output and ``rst`` an ``inv_1`` after it, so ``rst_b``
+       leads by 53 ps at ff and 198 ps at ss, with edges of 0.1 to
+       0.7 ns. With those edges the node moves +0.14 mV at ff and
+       +0.17 mV at ss on release, against −0.32 and +0.09 mV with the
+       bench's edges, so the dummy over-cancels a little at both corners.
+       The offset row is not shown to fail.
+     - minor
+     - Drive the pair in ``offset`` from the kit's ``dfrtp_1`` and
+       ``inv_1`` as the mapped netlist does, and run the 30 samples again
+       at every corner.
+     - Not covered yet (``offset_edges`` in ``signoff/pending``).

@@ -364,9 +364,22 @@ The next table lists the measured run times on this machine, which has
      - 30.1 minutes wall, 189.9 CPU minutes
    * - the same CI run on commit 4310e41, alone
      - 32.3 minutes wall, 197.9 CPU minutes
+   * - one ``convert`` on the extracted core at ``chgtol=1e-19`` (commit
+       44b70e9, ``make chgtol``, eight simulations at a time)
+     - 7.5 to 9.2 CPU minutes
+   * - the same conversions at ``chgtol=1e-17``
+     - 2.8 to 4.2 CPU minutes
+   * - whole CI run on commit 5c13f8e (``chgtol=1e-17``, extracted core,
+       both configurations, alone)
+     - 21.2 minutes wall, 149.7 CPU minutes
+   * - the same CI run on commit 04579a8, alone
+     - 23.2 minutes wall, 151.0 CPU minutes
 
-The plan budgets 5 CPU minutes a conversion, so one ``convert`` run is over
-its budget (design note 1.7). CI was not run on 2 cores. Half the CPU time
-of the three CI runs gives 82 to 99 minutes, the least wall time that
-2 cores can reach, against the 120 minutes allowed. The same commit's CPU
-time varies by a fifth between runs on this machine.
+The plan budgets 5 CPU minutes a conversion. At ``chgtol=1e-17`` a
+conversion takes 2.8 to 4.2 CPU minutes with every core busy, and about
+40 % less on a quiet machine (section 1.5). The CI run of commit 5c13f8e
+took 149.7 CPU minutes. With the model's eight conversions counted at
+4.2 CPU minutes each, a whole run comes to about 183 CPU minutes, within
+the 200 that the budget allows, or about 92 minutes on 2 cores against the
+120 allowed. CI was not run on 2 cores. The same commit's CPU time varied
+by a fifth between runs on this machine.

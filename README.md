@@ -13,41 +13,60 @@ round to nearest, and code 63 means 500 pA.
 
 ## 1 Results
 
-Every figure below comes from the schematic of the analog blocks, with
-estimated wire loads, and the kit's own cell transistors for the logic. No
-block is drawn yet, so no figure comes from an extracted layout, and the
-model does not exist yet.
+The mirror array, its switches and the MIM (`lumen_core`) are drawn, pass
+DRC and LVS, and are simulated from their extracted netlist in every bench
+that holds them. The comparator and the bias are schematics with estimated
+wire loads, and the logic is the kit's own cell transistors. `signoff`
+calls such a figure "met on the schematic" because not every block is
+extracted. The model does not exist yet.
 
 The next table lists each row of the specification with its worst figure
-over the corners it runs at. All figures come from `signoff run
-signoff/lumen.toml` in the CI run of commit 6d699b2, on the schematic. The
-CI run of commit 4310e41 gave the same figures.
+over the corners it runs at. All figures come from `signoff run` in the CI
+run of commit 5c13f8e, and the CI run of commit 04579a8 repeats them.
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| `code_error_typical` | ±1 LSB | 0.528 LSB | tt, 480 pA | met |
-| `code_error` | ±2 LSB | 0.528 LSB | tt, ss and ff, 480 pA | met |
-| `function_typical` | codes 0, 21, 42, 63 exactly | all exact | tt | met |
-| `dnl` | 0.5 LSB | 0.294 LSB | tt, worst of 30 mismatch samples | met |
-| `gain_error` | reported only | 0.112 % | tt | measured |
-| `offset` | ±1.3 mV | 0.748 mV | ff, worst of 30 mismatch samples | met |
-| `autozero_stability` | at least 60° | 89.0° | ff | met |
-| `leakage` | 4 pA | 0.576 pA | ss, 70 C | met |
-| `supply` | 100 nA | 28.4 nA | tt, 1.8 V, 250 pA | met |
-| `supply_stretch` | 50 nA | 28.4 nA | tt, 1.8 V, 250 pA | met |
-| `startup` | 1 ms | 0.032 ms | ss, 0.1 ms ramp | met |
-| `model_agreement` | 1 LSB | none | | pending, no model yet |
-| `logic_bench`, `logic_reset` | 0 | none | | pending, no signoff bench yet |
-| slack, route and antenna rows | | none | | pending, no flow yet |
+| Row | Limit | Worst figure | View | Where | Status |
+|---|---|---|---|---|---|
+| `code_error_typical` | ±1 LSB | −0.496 LSB | extracted core | tt, 250 pA | met |
+| `code_error` | ±2 LSB | 0.528 LSB | extracted core | ff, 480 pA | met |
+| `function_typical` | codes 0, 21, 42, 63 exactly | all exact | extracted core | tt | met |
+| `dnl` | 0.5 LSB | 0.351 LSB | extracted core | tt, worst of 30 mismatch samples | met |
+| `gain_error` | reported only | 0.112 % | extracted core | tt | measured |
+| `offset` | ±1.3 mV | 0.613 mV | extracted core, schematic comparator | ff, worst of 30 mismatch samples | met |
+| `autozero_stability` | at least 60° | 88.7° | extracted core, schematic comparator | ff | met |
+| `leakage` | 4 pA | 1.48 pA | extracted core | ss, 70 C | met |
+| `supply` | 100 nA | 28.5 nA | extracted core, schematic blocks | tt, 1.8 V, 250 pA | met |
+| `supply_stretch` | 50 nA | 28.5 nA | extracted core, schematic blocks | tt, 1.8 V, 250 pA | met |
+| `startup` | 1 ms | 0.032 ms | schematic | ss, 0.1 ms ramp | met |
+| `model_agreement` | 1 LSB | none | | | pending, no model yet |
+| `logic_bench`, `logic_reset` | 0 | none | | | pending, no signoff bench yet |
+| slack, route and antenna rows | | none | | | pending, no flow yet |
 
-The codes at the test currents are 2, 13, 32 and 61 at every corner, for
-ideal values of 2.02, 12.60, 31.50 and 60.47 LSB. The last two lie within
-0.03 LSB of a rounding step, and the pedestal leg (0.525 units instead of
-0.5, design note 1.3) and the gain error put both on the upper code. The
-supply current at 250 pA is 22.6 nA at ss (1.5 V, 0 C) and 38.9 nA at ff
-(1.9 V, 70 C), from the same run.
+The codes at the test currents of 16, 100, 250 and 480 pA, for ideal
+values of 2.02, 12.60, 31.50 and 60.47 LSB, are listed in the next table
+with the supply current at 250 pA.
 
-Open items stand in `signoff/pending`, which CI prints. Only SIGNOFF PASS is
+| Corner | Codes | Supply current at 250 pA |
+|---|---|---|
+| tt (1.8 V, 27 C) | 2, 13, 31, 60 | 28.5 nA |
+| ss (1.5 V, 0 C) | 2, 13, 32, 60 | 22.5 nA |
+| ff (1.9 V, 70 C) | 2, 13, 32, 61 | 39.4 nA |
+
+The 250 and 480 pA points lie within 0.03 LSB of a rounding step, so either
+neighbouring code is within the row. The extracted leakage includes about
+0.76 pA that the extraction adds to the node's junctions (design note
+1.12).
+
+The drawn core (figure below, from `make picture`) covers 45 549 um²,
+from `lumen_core.area_um2` of the same run. Area is reported only. The
+crossing runs of the ranges, the headroom of the legs and the simulator
+accuracy are recorded in `doc/records.rst`.
+
+![Layout of lumen_core](doc/lumen_core_layout.png)
+
+The planted fault `sel0_low` is not caught on the extracted core, because
+a floating leg couples most of its current into its neighbours' tracks
+(design note 1.14). It stays in `signoff/pending` as a listed miss. Open
+items stand in `signoff/pending`, which CI prints. Only SIGNOFF PASS is
 signed off, and this release does not reach it.
 
 ## 2 Set-up and use
@@ -59,8 +78,9 @@ project needs and does not contain. The last line of `signoff run` is the
 verdict, and only SIGNOFF PASS is signed off.
 
 Two commands do all the set-up on a fresh machine. The first installs the
-Python packages, builds the array netlist and the mapped logic, and runs one
-conversion of the whole circuit at tt and 250 pA, which prints its code.
+Python packages, builds the array netlist, the core's GDS and the mapped
+logic, and runs one conversion of the whole circuit at tt and 250 pA, which
+prints its code.
 
     make convert
 
@@ -71,7 +91,9 @@ benches load the comparator as the logic does.
     make test
 
 CI (`.ci/run`) runs the second, then `signoff run` whole on
-`signoff/lumen.toml`, which converts 250 pA at tt among its points.
+`signoff/lumen.toml`, which converts 250 pA at tt among its points, and on
+`signoff/lumen_core.toml`, which checks the drawn core (DRC, LVS,
+extraction and its DNL row).
 Raw files are read with spicelib's `RawRead`.
 
 ## 3 Layout of the repository
@@ -94,7 +116,8 @@ The following table lists where each part lives.
 
 ## 4 Run time
 
-On this machine (8 cores), one conversion takes 6.9 to 8.5 CPU minutes and
-the whole CI run 23.8 to 32.3 minutes, with 164.6 to 197.9 CPU minutes in
-all (`doc/records.rst`). A conversion is over the 5 CPU minutes of the
-plan's budget, which stays open in `signoff/pending`.
+On this machine (8 cores), one conversion takes 2.8 to 4.2 CPU minutes at
+the project's `chgtol=1e-17`, which `make chgtol` proved against
+`chgtol=1e-19` on every row's conversion. The CI runs of commits 5c13f8e
+and 04579a8 took 21.2 and 23.2 minutes, with 149.7 and 151.0 CPU minutes
+(`doc/records.rst`).
