@@ -261,3 +261,33 @@ fault, where a lost unit would take about 2.6 mV. The fault stays, and is
 listed in ``signoff/pending`` as a miss. Shielding the leg tracks from each
 other would make a dead select line visible and would also take the
 code-dependent part out of the node capacitance (``node_cap``).
+
+1.15 First drawings of the core
+-------------------------------
+
+The failures met while the core was drawn are listed below with their
+fixes. Each was found by ``signoff run signoff/lumen_core.toml`` or by a
+bench on the extracted core.
+
+- LVS found the port ``selh_b`` without a label, because the pedestal
+  pair's select labels were built from the leg tag and read ``sel_bh``.
+  The labels now use the schematic's port names.
+- LVS found 38 sources in the pedestal's row cut off from ``vdd`` and the
+  top dummy row's gates floating. The rail there had been cut out with a
+  polygon boolean and is now drawn as plain rectangles, and the ``vdd``
+  spine was extended up to the top dummy row's gate contacts. Both changes
+  went in together, so the cause of the cut sources was not isolated.
+- DRC rule LU.3 found the top dummy row's drains more than 15 um from an
+  n-tap. An n-tap strip now closes the matrix above the last row.
+- ``leakage`` at 70 C rose from 0.576 to 0.877 pA on the extracted core,
+  because the node ends of the switches were drawn 0.5 um long. They are
+  now at the contact's minimum (0.29 um, 0.1218 um² as in the schematic),
+  which brought the figure back to 0.576 pA before XR4 was added.
+- ``dnl`` failed in the core's own configuration with an unknown
+  ``lumen_comparator``, because that configuration lists only the core. The
+  deck now includes the comparator's netlist.
+- The worst DNL of 30 samples moved from 0.238 to 0.392 LSB when the legs
+  were spread more evenly over the rows. The nominal DNL did not move
+  (0.0009 LSB), and re-placing the units changes which mismatch draw each
+  device takes. The more evenly spread placement was kept. With XR4 the
+  figure reads 0.351 LSB.

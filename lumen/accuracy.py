@@ -8,6 +8,7 @@ import re
 import sys
 import tomllib
 
+from .convert import CYCLES, DECISIONS_HEADER
 from .measure import MeasureError
 
 NODE_TOLERANCE = 50e-6
@@ -48,11 +49,11 @@ def printed_figures(log, bench, corner):
 def read_decisions(path):
     """Cycles, node voltages and comparator levels of a decisions file."""
     lines = path.read_text().splitlines()
-    if not lines or lines[0] != "cycle,edge_s,node_v,cmp":
+    if not lines or lines[0] != DECISIONS_HEADER:
         raise MeasureError(f"{path}: not a decisions file")
     rows = [line.split(",") for line in lines[1:]]
-    if len(rows) != 12 or any(len(row) != 4 for row in rows):
-        raise MeasureError(f"{path}: expected 12 cycles")
+    if len(rows) != CYCLES or any(len(row) != 4 for row in rows):
+        raise MeasureError(f"{path}: expected {CYCLES} cycles")
     cycles = [row[0] for row in rows]
     nodes = [float(row[2]) for row in rows]
     levels = [row[3] for row in rows]

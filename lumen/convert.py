@@ -19,6 +19,7 @@ LATENCY = 14
 CMP = "v(xlumen.cmp)"
 NODE = "v(pd)"
 DECISIONS = "decisions.csv"
+DECISIONS_HEADER = "cycle,edge_s,node_v,cmp"
 
 
 def edges(time, wave, level, rising=True):
@@ -127,7 +128,7 @@ def last_point_before(time, clock, vdd, edge):
 
 
 def write_decisions(path, rows):
-    lines = ["cycle,edge_s,node_v,cmp"]
+    lines = [DECISIONS_HEADER]
     for name, edge, node, level in rows:
         lines.append(f"{name},{edge:.9e},{node:.9f},{'' if level is None else level}")
     path.write_text("\n".join(lines) + "\n")
