@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# test_sar.py  SAR logic testbench and the comparator's load
+# test_sar.py  SAR logic testbench, comparator load and flow outputs
 # ----------------------------------------------------------------------
 
 import collections
@@ -8,6 +8,7 @@ import os
 import pathlib
 import re
 import subprocess
+import sys
 
 import pytest
 
@@ -65,7 +66,7 @@ def cell_pins(lines, net, kit_ports):
 def test_block_benches_load_out_as_the_logic_does():
     assert KIT_SPICE.exists(), "the kit's cell SPICE file is needed"
     kit_ports = load_netlist_script().read_kit_ports(KIT_SPICE)
-    netlist = (ROOT / "build/sar/lumen_sar.spice").read_text().splitlines()
+    netlist = (ROOT / "build/flow/lumen_sar.spice").read_text().splitlines()
     logic = cell_pins(netlist, "cmp", kit_ports)
     assert logic, "no kit cell on cmp"
     for bench in ("offset", "leakage", "loop"):
@@ -80,3 +81,40 @@ def test_load_check_sees_a_missing_cell():
     assert cell_pins(lines, "out", kit_ports) == {("sky130_fd_sc_hd__inv_1", "A"): 1,
                                                   ("sky130_fd_sc_hd__inv_1", "Y"): 1}
     assert cell_pins(lines[:1], "out", kit_ports) != cell_pins(lines, "out", kit_ports)
+
+
+# ---- Extracted wire capacitance -------------------------------------------
+
+SPEF = ROOT / "tests/cases/wire_caps.spef"
+
+
+def test_spef_gives_each_net_its_total_in_ff():
+    caps = load_netlist_script().read_spef(SPEF)
+    assert caps.keys() == {"cmp", "enable_sync[0]"}
+    assert caps["cmp"] == pytest.approx(0.606)
+    assert caps["enable_sync[0]"] == pytest.approx(1.2425)
+
+
+@pytest.mark.parametrize("change", [("0.000606", "0.0006o6"), ("*D_NET *2", "*D_NET *9"),
+                                    ("*END\n\n*D_NET", "\n*D_NET"), ("*C_UNIT 1 PF", "")])
+def test_garbled_spef_fails(tmp_path, change):
+    script = load_netlist_script()
+    garbled = tmp_path / "garbled.spef"
+    garbled.write_text(SPEF.read_text().replace(*change))
+    with pytest.raises(script.NetlistError):
+        script.read_spef(garbled)
+
+
+def test_missing_spef_fails(tmp_path):
+    script = load_netlist_script()
+    with pytest.raises(script.NetlistError):
+        script.read_spef(tmp_path / "none.spef")
+
+
+# ---- Flow figures ----------------------------------------------------------
+
+def test_flow_figures_need_every_report(tmp_path):
+    result = subprocess.run([sys.executable, "scripts/flow_figures.py", str(tmp_path)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert result.stdout == ""
