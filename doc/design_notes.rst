@@ -291,3 +291,28 @@ bench on the extracted core.
   (0.0009 LSB), and re-placing the units changes which mismatch draw each
   device takes. The more evenly spread placement was kept. With XR4 the
   figure reads 0.351 LSB.
+
+1.16 First runs of the flow
+---------------------------
+
+The failures met while the mapped logic was taken through the stock
+OpenROAD flow are listed below with their fixes.
+
+- Under ``make -j2`` the flow stopped with no rule for
+  ``2_1_floorplan.sdc``, because its own rules race. It now runs one step
+  at a time with two threads a step (``mk/flow.mk``).
+- Hold repair after the clock tree found five endpoints short by up to
+  1.108 ns, the worst a removal check of ``en`` at the synchroniser's
+  ``RESET_B``, with the inputs' minimum delay of 0 counted from the tree's
+  mean arrival. The flow inserted a ``dlygate4sd3_1`` on ``en`` and one on
+  ``cmp``. The clamp of ``out`` at the start of a reset cycle follows the
+  same clock edge through ``rst``, so the hold path on ``cmp`` is real and
+  no exception was added. The buffer is now the only cell on ``cmp``, and
+  ``offset``, ``leakage`` and ``loop`` load ``out`` with it.
+- The flow's ``6_final.v`` leaves out the tap and fill cells. A hook after
+  the final report writes ``6_final_cells.v`` with every cell. The kit's
+  tap and fill subcircuits hold no devices, so the SPICE writer leaves them
+  out with a comment, and the flow placed no decap cells.
+- ``check_antennas -report_file`` writes an empty file when it finds no
+  violation, which a parser cannot tell from a lost report. The report
+  script writes the count that ``check_antennas`` returns instead.
