@@ -10,7 +10,6 @@ lumen_comparator residual offset after auto-zero, output sense and supply curren
 .param iref    = 508p
 .param rsupply = 100
 .param rdrive  = 2k
-.param edge    = 5n
 .param islow   = 4p
 .param ifast   = 16p
 .param ipre    = 40p
@@ -43,20 +42,26 @@ Rdd     vdd_src  vdd      {rsupply}
 Vcmp    vdd      vdd_cmp  0
 Vbias   vdd      vdd_bias 0
 Vlogic  vdd      vdd_ff   0
+Vsar    vdd      vdd_sar  0
 
 * reference sink, on once the supply is up, because a sink into an unpowered
 * diode would pull iref far below vss
 Iref    iref     0  pwl 0 0 {ramp} 0 {ramp+iedge} {iref}
 Cref    iref     0        1p
 
-* reset pair as the logic drives it: high from power-up, then low during
-* rel1..set2, rel2..set3, rel3..
-Vrst    rst_src  0  pwl 0 0 {ramp} {vdd} {rel1} {vdd} {rel1+edge} 0 {set2} 0 {set2+edge} {vdd}
-+                   {rel2} {vdd} {rel2+edge} 0 {set3} 0 {set3+edge} {vdd} {rel3} {vdd} {rel3+edge} 0
-Rrst    rst_src  rst      {rdrive}
-Vrstb   rstb_src 0  pwl 0 0 {rel1} 0 {rel1+edge} {vdd} {set2} {vdd} {set2+edge} 0
-+                   {rel2} 0 {rel2+edge} {vdd} {set3} {vdd} {set3+edge} 0 {rel3} 0 {rel3+edge} {vdd}
-Rrstb   rstb_src rst_b    {rdrive}
+* reset pair as lumen_sar drives it: the phase flop (dfrtp_1) toggles rst_b
+* at each clock edge, rel1, set2, rel2, set3 and rel3, behind the routed
+* netlist's two clkbuf_2 stages, and an inv_1 makes rst. run holds the flop
+* cleared (rst high) through the ramp. 200 ps clock edges through 2 kohm.
+.param clk_hi  = 100u
+Vclk    clk_src  0  pwl 0 0 {rel1} 0 {rel1+200p} {vdd} {rel1+clk_hi} {vdd} {rel1+clk_hi+200p} 0
++                   {set2} 0 {set2+200p} {vdd} {set2+clk_hi} {vdd} {set2+clk_hi+200p} 0
++                   {rel2} 0 {rel2+200p} {vdd} {rel2+clk_hi} {vdd} {rel2+clk_hi+200p} 0
++                   {set3} 0 {set3+200p} {vdd} {set3+clk_hi} {vdd} {set3+clk_hi+200p} 0
++                   {rel3} 0 {rel3+200p} {vdd} {rel3+clk_hi} {vdd} {rel3+clk_hi+200p} 0
+Rclk    clk_src  clk      {rdrive}
+Vrun    run_src  0  pwl 0 0 {rel1-clk_hi} 0 {rel1-clk_hi+200p} {vdd}
+Rrun    run_src  run      {rdrive}
 Vlow    low      0        0
 Vhigh   high     vdd      0
 
@@ -74,10 +79,30 @@ Xcore   vdd 0 iref node az dump rst rst_b low low low low low low low
 Xcmp    vdd_cmp 0 node az dump rst out nbias pbias  lumen_comparator
 Xbias   vdd_bias 0 nbias pbias  lumen_bias
 
+* ---- Reset drivers ---------------------------------------------------
+Xtree   clk 0 0 vdd_sar vdd_sar clk_root  sky130_fd_sc_hd__clkbuf_2
+Xleaf   clk_root 0 0 vdd_sar vdd_sar clk_leaf  sky130_fd_sc_hd__clkbuf_2
+Xphase  clk_leaf rst run 0 0 vdd_sar vdd_sar rst_b  sky130_fd_sc_hd__dfrtp_1
+Xrstinv rst_b 0 0 vdd_sar vdd_sar rst  sky130_fd_sc_hd__inv_1
+
 * ---- Load ------------------------------------------------------------
 Xpd     node  0  photodiode  iph=0
 * the kit cell that lumen_sar puts on cmp, the flow's hold buffer
 Xhold   out 0 0 vdd_ff vdd_ff hold_out  sky130_fd_sc_hd__dlygate4sd3_1
+* the logic inputs on rst_b in the routed netlist, other inputs held, and
+* the extracted wire of rst_b, rst and the clock leaf with its other flops
+Xrb1    low rst_b low 0 0 vdd_sar vdd_sar rb1  sky130_fd_sc_hd__nand3_1
+Xrb2    low low rst_b low 0 0 vdd_sar vdd_sar rb2  sky130_fd_sc_hd__nand4b_1
+Xrb3    rst_b low low 0 0 vdd_sar vdd_sar rb3  sky130_fd_sc_hd__nand3_1
+Xrb4    rst_b low low 0 0 vdd_sar vdd_sar rb4  sky130_fd_sc_hd__a21oi_1
+Xrb5    rst_b low low 0 0 vdd_sar vdd_sar rb5  sky130_fd_sc_hd__o21ai_0
+Xrb6    rst_b low low 0 0 vdd_sar vdd_sar rb6  sky130_fd_sc_hd__a21oi_1
+Xrb7    low low rst_b 0 0 vdd_sar vdd_sar rb7  sky130_fd_sc_hd__edfxtp_1
+Cw_rstb rst_b    0        10.013f
+Cw_rst  rst      0        1.282f
+Cw_clk  clk      0        3.815f
+Cw_root clk_root 0        4.163f
+Cw_leaf clk_leaf 0        17f
 
 * ---- Measures --------------------------------------------------------
 .csparam vfinal = {vdd}
@@ -90,6 +115,9 @@ Xhold   out 0 0 vdd_ff vdd_ff hold_out  sky130_fd_sc_hd__dlygate4sd3_1
 .csparam rel3   = {rel3}
 .csparam stop   = {stop}
 
+* Gear integration, because trapezoidal integration stopped at ss on the
+* flip of out once the kit cells drove the reset pair (timestep too small).
+.options method=gear
 .control
 save node az out iref i(Vcmp) i(Vbias) i(Vlogic)
 tran 1u $&stop uic

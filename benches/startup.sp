@@ -1,5 +1,9 @@
 lumen_bias start-up on a supply ramp
 
+* ----------------------------------------------------------------------
+* startup.sp  Bias start-up after a supply ramp
+* ----------------------------------------------------------------------
+
 * ---- Parameters ----------------------------------------------------------
 .param settle = 6e-3
 .csparam tstop   = {ramp + settle}
@@ -44,6 +48,7 @@ XMprobe probe  nbias  vss  vss  sky130_fd_pr__nfet_01v8  w=2  l=4  ad=0.58 as=0.
 .control
 save v(vdd) i(vprobe)
 tran $&tstep $&tstop 0 $&tmax
+write startup.raw v(vdd) i(vprobe)
 
 * final current, averaged over the last millisecond
 let tfrom = tstop - 1e-3

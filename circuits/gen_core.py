@@ -22,6 +22,18 @@ TOP = "w=5     l=20    ad=1.45   as=1.45   pd=10.58  ps=10.58"
 BOTTOM = "w=5     l=2     ad=1.45   as=1.45   pd=10.58  ps=10.58"
 SWITCH = "w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42"
 
+# steering pairs: leg, its select to the node and its select to dump. The
+# layout labels the switch gates from this table too.
+STEERING = [
+    ("leg0", "sel0", "sel_b0"),
+    ("leg1", "sel1", "sel_b1"),
+    ("leg2", "sel2", "sel_b2"),
+    ("leg3", "sel3", "sel_b3"),
+    ("leg4", "sel4", "sel_b4"),
+    ("leg5", "sel5", "sel_b5"),
+    ("legh", "selh", "selh_b"),
+]
+
 # integrator MIM side in um, sized with the node_cap bench
 MIM_W = 18
 MIM_L = 18
@@ -87,7 +99,7 @@ def netlist():
 
     lines += ["", ruled("Steering pairs"),
               "* NMOS, because a PMOS with its gate at vss holds the MSB drain above 0.6 V"]
-    for leg, select, select_b in [(f"leg{bit}", f"sel{bit}", f"sel_b{bit}") for bit in range(LEG_BITS)] + [("legh", "selh", "selh_b")]:
+    for leg, select, select_b in STEERING:
         tag = leg[3:]
         lines.append(device(f"XS{tag}n", leg, select, "node", "vss", NFET, SWITCH))
         lines.append(device(f"XS{tag}d", leg, select_b, "dump", "vss", NFET, SWITCH))

@@ -265,6 +265,7 @@ def switches():
     dump_y, leg_y, node_y, node_end = y + 0.25, y + 0.95, y + 1.545, y + 1.69
     lower, upper = (y + 0.5, y + 0.45), (y + 1.25, y + 1.45)
     reset = SWITCH_X + SWITCH_PITCH
+    selects = {leg: (select, select_b) for leg, select, select_b in gen_core.STEERING}
     legs = ["legh"] + [f"leg{bit}" for bit in range(gen_core.LEG_BITS)]
     leg_track = {net: y - 3.0 - 0.8 * index for index, net in enumerate(legs)}
 
@@ -288,12 +289,11 @@ def switches():
     # steering pairs: dump, select_b, leg, select, node
     for index, net in enumerate(legs):
         x = reset + SWITCH_PITCH * (index + 1)
-        tag = net[3:]
         strip(x, y, node_end, [dump_y, leg_y, node_y])
         pad(x - 0.8, lower[1], (x - 0.8, lower[0], x + 0.55))
         pad(x + 1.22, upper[1], (x - 0.13, upper[0], x + 1.22))
-        down(x - 0.8, lower[1], BOTTOM, "selh_b" if tag == "h" else f"sel_b{tag}")
-        down(x + 1.22, upper[1], BOTTOM, f"sel{tag}")
+        down(x - 0.8, lower[1], BOTTOM, selects[net][1])
+        down(x + 1.22, upper[1], BOTTOM, selects[net][0])
         metal_contact(x + 0.21, leg_y)
         down(x + 0.21, leg_y, leg_track[net])
         cut("via2", x + 0.21, leg_track[net] + 0.2)

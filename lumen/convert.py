@@ -150,12 +150,9 @@ def check_operating_point(log):
         raise MeasureError("the operating point fell back to a transient one")
 
 
-def main():
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+def read_conversion(folder, vdd):
+    """Code of the run in folder, its decisions, traces and the rise of valid."""
     check_operating_point((folder / "run.log").read_text())
-    iph = float(os.environ["SIGNOFF_IPH"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-
     names = ["v(en)", "v(clk)", "v(valid)", "i(vdd)", CMP, NODE]
     names += [f"v(code{bit})" for bit in range(BITS)]
     time, traces = read_traces(folder / "convert.raw", names)
@@ -167,6 +164,14 @@ def main():
     if decided != code:
         raise MeasureError(f"cmp at the closing edges gives code {decided}, "
                            f"the code pins read {code}")
+    return code, rows, time, traces, ready
+
+
+def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    iph = float(os.environ["SIGNOFF_IPH"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    code, rows, time, traces, ready = read_conversion(folder, vdd)
     write_decisions(folder / DECISIONS, rows)
 
     # the conversion that gave this code ends at the rise of valid

@@ -69,7 +69,7 @@ def test_block_benches_load_out_as_the_logic_does():
     netlist = (ROOT / "build/flow/lumen_sar.spice").read_text().splitlines()
     logic = cell_pins(netlist, "cmp", kit_ports)
     assert logic, "no kit cell on cmp"
-    for bench in ("offset", "leakage", "loop"):
+    for bench in ("offset", "leakage", "loop", "noise"):
         deck = (ROOT / f"benches/{bench}.sp").read_text().splitlines()
         assert cell_pins(deck, "out", kit_ports) == logic, bench
 

@@ -1,0 +1,82 @@
+lumen comparator noise referred to the node, reset closed and open
+
+* ----------------------------------------------------------------------
+* noise.sp  Reset and comparator noise from .noise
+* ----------------------------------------------------------------------
+
+.include circuits/photodiode.spice
+
+* ---- Parameters ----------------------------------------------------------
+.param iref = 508p
+.param rdrive = 2k
+
+* ---- Sources -------------------------------------------------------------
+Vdd     vdd_src  0        {vdd}
+Rdd     vdd_src  vdd      10
+Iref    iref     0        {iref}
+Cref    iref     0        1p
+
+* reset and select lines as the logic drives them, every leg to dump
+Vrst    rst_src  0        {vdd}
+Rrst    rst_src  rst      {rdrive}
+Vrstb   rstb_src 0        0
+Rrstb   rstb_src rst_b    {rdrive}
+Vlow    low      0        0
+Vhigh   high     0        {vdd}
+
+* node probe: open while reset is closed, then holds the node at trip
+Vforce  force    0        0
+Rforce  force    node     1e18
+
+* zero-valued input that .noise needs for its transfer
+Iin     0        node     dc 0 ac 1
+
+* ---- Device under test ---------------------------------------------------
+Xcore   vdd 0 iref node az dump rst rst_b low low low low low low low
++       high high high high high high high  lumen_core
+Xcmp    vdd 0 node az dump rst out nbias pbias  lumen_comparator
+Xbias   vdd 0 nbias pbias  lumen_bias
+
+* ---- Load ----------------------------------------------------------------
+Xpd     node  0  photodiode  iph=0
+* the kit cell that lumen_sar puts on cmp, the flow's hold buffer
+Xhold   out 0 0 vdd vdd hold_out  sky130_fd_sc_hd__dlygate4sd3_1
+
+* ---- Measures ------------------------------------------------------------
+* ngspice has no periodic noise analysis, so both figures are estimates.
+* Each band starts at 1 kHz, because the auto-zero cancels what is slower
+* than the 0.5 ms window.
+.control
+op
+let trip = v(node)
+let high = v(high)
+set trip = "$&trip"
+set high = "$&high"
+echo "trip_v = $trip"
+
+* reset closed: the node noise that opening the switch freezes
+noise v(node) Iin dec 20 1k 1e9
+setplot noise2
+let total = onoise_total * 1e6
+set reset_noise = "$&total"
+echo "reset_noise_uv = $reset_noise"
+
+* reset open, node held at trip: first-stage output over its gain
+alter Vforce dc = $trip
+alter Rforce = 1
+alter Vrst dc = 0
+alter Vrstb dc = $high
+op
+noise v(az) Iin dec 20 1k 1e9
+setplot noise4
+let total = onoise_total * 1e6
+set stage_noise = "$&total"
+
+alter @vforce[acmag] = 1
+ac lin 1 1k 1k
+let gain = mag(v(az))
+let comparator_noise_uv = $stage_noise / gain
+echo "stage_gain = $&gain"
+echo "comparator_noise_uv = $&comparator_noise_uv"
+.endc
+.end

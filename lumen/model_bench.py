@@ -1,0 +1,162 @@
+# ----------------------------------------------------------------------
+# model_bench.py  Fits the model and checks it against conversions
+# ----------------------------------------------------------------------
+
+import concurrent.futures
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+from . import model as behaviour
+from .convert import read_conversion, write_decisions, DECISIONS
+from .measure import MeasureError
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+WORKERS = 8
+SEED = 20250601
+NOISY_CONVERSIONS = 400
+
+# 16 pA is a row's point, the others sit on code centres (k·Iref/64) so that
+# a code difference means a shift of half an LSB
+CURRENTS = [16e-12] + [code * behaviour.IREF / 64 for code in (11, 22, 29, 36, 45, 54, 61)]
+
+BLOCKS = {
+    "dnl":      ("benches/dnl.sp", ""),
+    "node_cap": ("benches/node_cap.sp", ""),
+    "offset":   ("benches/offset.sp", ""),
+    "noise":    ("benches/noise.sp", ""),
+}
+BLOCKS |= {f"leakage_{degrees}": ("benches/leakage.sp", f".temp {degrees}")
+           for degrees in behaviour.TEMPERATURES}
+CONVERSIONS = {f"convert_{index}": ("benches/convert.sp", f".param iph={current!r}")
+               for index, current in enumerate(CURRENTS, start=1)}
+
+INCLUDE = re.compile(r"""^\.include\s+['"]?([^'"\s]+)['"]?\s*$""", re.I | re.M)
+SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.I | re.M)
+FAILED = re.compile(r"^(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
+                    r"^Undefined parameter|Unable to open input file", re.M)
+
+
+# ---- Decks -------------------------------------------------------------
+
+def compose(deck, header, netlist, extra):
+    """A bench deck on signoff's models and cells, with its own files included.
+
+    Includes of cells that the netlist defines are dropped, so the extracted
+    core and the listed schematics are simulated and nothing is defined twice.
+    """
+    defined = {name.lower() for name in SUBCKT.findall(pathlib.Path(netlist).read_text())}
+    lines = (ROOT / deck).read_text().splitlines()
+
+    def resolve(match):
+        path = ROOT / match.group(1)
+        if not path.exists():
+            raise MeasureError(f"{deck}: no file {match.group(1)}")
+        own = {name.lower() for name in SUBCKT.findall(path.read_text())}
+        return "" if own and own <= defined else f'.include "{path}"'
+
+    body = INCLUDE.sub(resolve, "\n".join(lines[1:]))
+    return "\n".join([f"{lines[0]} (model bench)", f'.include "{header}"',
+                      f'.include "{netlist}"', extra, body, ""])
+
+
+def simulate(folder, deck, header, netlist, extra):
+    """Run one deck with ngspice in its own folder. Returns the log."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(compose(deck, header, netlist, extra))
+    with open(folder / "run.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                              stderr=subprocess.STDOUT)
+    text = (folder / "run.log").read_text(errors="replace")
+    if done.returncode != 0:
+        raise MeasureError(f"{folder.name}: ngspice exited with {done.returncode}")
+    if found := FAILED.search(text):
+        raise MeasureError(f"{folder.name}: ngspice: {found.group(0)}")
+    return text
+
+
+def run_all(folder, header, netlist):
+    """Block runs first, then the conversions, on at most WORKERS threads."""
+    jobs = BLOCKS | CONVERSIONS
+    failures = []
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        futures = {pool.submit(simulate, folder / name, deck, header, netlist, extra): name
+                   for name, (deck, extra) in jobs.items()}
+        for future in concurrent.futures.as_completed(futures):
+            try:
+                future.result()
+            except (MeasureError, OSError) as error:
+                failures.append(f"{futures[future]}: {error}")
+    return failures
+
+
+# ---- Comparison --------------------------------------------------------
+
+def transistor_codes(folder, vdd):
+    codes = []
+    for name in CONVERSIONS:
+        code, rows, *_ = read_conversion(folder / name, vdd)
+        write_decisions(folder / name / DECISIONS, rows)
+        codes.append(code)
+    return np.array(codes)
+
+
+def report(model, transistor):
+    """Figures of the model and the comparison, as name = number lines."""
+    rng = np.random.default_rng(SEED)
+    predicted = model.convert(np.array(CURRENTS))
+    dnl, inl, gain, offset = behaviour.linearity(model)
+    noise, *_ = behaviour.code_noise(model, rng, NOISY_CONVERSIONS)
+    lines = [("code_diff_lsb", f"{np.max(np.abs(predicted - transistor)):.0f}")]
+    for index, (current, code, guess) in enumerate(zip(CURRENTS, transistor, predicted), 1):
+        lines += [(f"iph{index}_pa", f"{current * 1e12:.4f}"),
+                  (f"transistor_code{index}", f"{code}"), (f"model_code{index}", f"{guess}")]
+    lines += [
+        ("dnl_lsb", f"{np.max(np.abs(dnl)):.4f}"),
+        ("inl_lsb", f"{np.max(np.abs(inl)):.4f}"),
+        ("gain_error_pct", f"{gain:.4f}"),
+        ("offset_lsb", f"{offset:.4f}"),
+        ("code_noise_lsb", f"{noise:.4f}"),
+        ("input_noise_lsb", f"{behaviour.input_noise_lsb(model):.4f}"),
+        ("node_cap_pf", f"{model.node_cap * 1e12:.4f}"),
+        ("node_current_pa", f"{model.node_current() * 1e12:.4f}"),
+        ("offset_mv", f"{model.offset * 1e3:.4f}"),
+        ("delay_us", f"{model.delay * 1e6:.3f}"),
+        ("reset_noise_uv", f"{model.reset_noise * 1e6:.2f}"),
+        ("comparator_noise_uv", f"{model.comparator_noise * 1e6:.2f}"),
+    ]
+    return predicted, lines
+
+
+def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+
+    failures = run_all(folder, header, netlist)
+    if failures:
+        raise MeasureError("; ".join(sorted(failures)))
+    fitted = behaviour.from_runs(folder, temp)
+    transistor = transistor_codes(folder, vdd)
+    predicted, lines = report(fitted, transistor)
+
+    fitted.save(folder / "model.json", corner=os.environ.get("SIGNOFF_CORNER", ""),
+                currents=CURRENTS, transistor_codes=transistor.tolist(),
+                model_codes=predicted.tolist())
+    print("Figures of the behavioural model, fitted to this run's block simulations.")
+    print("Its comparator and reset noise are estimates from .noise, because ngspice "
+          "has no periodic noise analysis.")
+    for name, value in lines:
+        print(f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, KeyError, ValueError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
