@@ -316,3 +316,50 @@ OpenROAD flow are listed below with their fixes.
 - ``check_antennas -report_file`` writes an empty file when it finds no
   violation, which a parser cannot tell from a lost report. The report
   script writes the count that ``check_antennas`` returns instead.
+
+1.17 Model and datasheet benches
+--------------------------------
+
+The failures met while the model's bench and the datasheet's benches were
+built are listed below with their fixes.
+
+- In ``noise.sp`` a vector read with ``$&`` after ``setplot`` was gone,
+  because each noise analysis opens a new plot. The levels that later
+  lines need are kept in shell variables.
+- ``noise.sp`` at first loaded ``out`` with the two cells of the mapped
+  netlist. It now carries the routed netlist's hold buffer, and
+  ``tests/test_sar.py`` checks it with the other benches.
+- A leg short by one unit gives two equal code steps, and ``lumen/dnl.py``
+  raised an error on them instead of printing a DNL of −1 LSB, so such a
+  slip makes the ``dnl`` row error rather than fail.
+- A unit count changed in ``gen_core.py`` alone leaves the extracted core
+  unchanged, and one changed in both views stops the layout script at its
+  own count check. The planted circuit fault therefore swaps leg 4's two
+  selects in the steering table that both views read.
+- In ``settling.sp`` an ideal 508 pA sink pulled ``iref`` to −0.6 V while
+  ``vdd`` was still at 0, so the gate began half settled and the bench read
+  5.3 ms. The reference is now sunk by a self-cascoded kit NMOS mirror fed
+  by the bench current. A plain mirror with l = 4 um sank 563 pA because
+  of its drain-voltage mismatch, the self-cascoded one 512 pA.
+- The legs' current into the dump rang by ±8 % from point to point under
+  trapezoidal integration, which hid the 0.5 % settling band.
+  ``settling.sp`` uses gear integration, and the tail is then flat to
+  0.001 pA.
+- The start-up plot did not find its 1 s run, because ``signoff`` names
+  the folder ``tt_ramp_1.0``. The plot script now finds run folders by
+  value.
+
+1.18 Reset pair of the offset bench from kit cells
+--------------------------------------------------
+
+``offset.sp`` drove ``rst`` and ``rst_b`` with simultaneous 5 ns ramps,
+while the routed logic drives ``rst_b`` from a ``dfrtp_1`` behind two
+``clkbuf_2`` and makes ``rst`` with an ``inv_1`` (review finding 23). The
+bench now uses those cells with the routed netlist's loads on ``rst_b``.
+Under trapezoidal integration the run at ss then stopped with a timestep
+too small when ``out`` flipped at 3.95 ms, and KLU stopped it earlier, at
+0.14 ms. With gear integration it runs. At tt and ff, gear and trapezoidal
+integration gave offsets within 5 uV of each other (0.028 and 0.031 mV at
+tt, 0.069 and 0.064 mV at ff, nominal, ``signoff sim`` on commit 026273a
+with the changed deck). The injection at release reads +0.18 mV at tt,
++0.15 mV at ff and +0.17 mV at ss.

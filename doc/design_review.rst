@@ -224,7 +224,9 @@ The findings and what now covers each are listed below.
      - The decision is the sign of the excursion less the offset, with
        the signed net current into the node. ``offset`` now prints a
        signed figure that may be negative (design note 1.11).
-     - Waits for the model (``model`` in ``signoff/pending``).
+     - ``tests/test_model.py``, in which a known positive offset and a
+       known leakage into and out of the node move exactly the expected
+       codes. The ``model`` bench at tt.
    * - 20
      - About 4 um of ``rst`` beside the node at minimum spacing couples
        the 0.36 fF that uses up the room under the offset limit.
@@ -240,8 +242,11 @@ The findings and what now covers each are listed below.
        routed ``lumen_sar`` puts other cells on ``cmp`` than the benches
        load ``out`` with.
      - minor
-     - The flow takes the mapped netlist with its ports unbuffered.
-     - Waits for the flow (``flow`` in ``signoff/pending``).
+     - The flow takes the mapped netlist with its ports unbuffered. Its
+       hold repair put a ``dlygate4sd3_1`` on ``cmp`` (design note 1.16),
+       which is now the cell that the benches put on ``out``.
+     - ``tests/test_sar.py`` checks the loads on ``out`` in ``offset``,
+       ``leakage``, ``loop`` and ``noise`` against the routed netlist.
    * - 22
      - The CPU budget left out the faults' reruns and the model's
        conversions.
@@ -282,7 +287,7 @@ The finding is listed below.
        bench's edges, so the dummy over-cancels a little at both corners.
        The offset row is not shown to fail.
      - minor
-     - Drive the pair in ``offset`` from the kit's ``dfrtp_1`` and
-       ``inv_1`` as the mapped netlist does, and run the 30 samples again
-       at every corner.
-     - Not covered yet (``offset_edges`` in ``signoff/pending``).
+     - ``offset`` drives the pair from the kit's ``dfrtp_1`` and
+       ``inv_1`` behind two ``clkbuf_2``, with the routed netlist's loads
+       on ``rst_b`` (design note 1.18).
+     - ``offset`` over 30 samples at every corner.
