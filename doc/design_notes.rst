@@ -331,7 +331,11 @@ built are listed below with their fixes.
   ``tests/test_sar.py`` checks it with the other benches.
 - A leg short by one unit gives two equal code steps, and ``lumen/dnl.py``
   raised an error on them instead of printing a DNL of −1 LSB, so such a
-  slip makes the ``dnl`` row error rather than fail.
+  slip made the ``dnl`` row error rather than fail. A missing code now
+  reads −1 and a step that falls back reads below −1.
+- The model first took its legs from the corner's nominal array, so its
+  DNL read 0.001 LSB. ``make transfer`` now runs 30 mismatch samples of
+  the ``dnl`` bench and converts on each of their arrays.
 - A unit count changed in ``gen_core.py`` alone leaves the extracted core
   unchanged, and one changed in both views stops the layout script at its
   own count check. The planted circuit fault therefore swaps leg 4's two

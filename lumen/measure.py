@@ -57,10 +57,14 @@ def thresholds(legs, pedestal):
 
 
 def dnl_from_steps(steps):
-    """DNL in LSB of each code between the first and last step."""
+    """DNL in LSB of each code between the first and last step.
+
+    Steps need not rise one by one. A missing code reads -1 and a step that
+    falls back reads below -1, so a faulty array still gives its figure.
+    """
     steps = np.asarray(steps, dtype=float)
-    if steps.size < 3 or np.any(np.diff(steps) <= 0):
-        raise MeasureError("steps must rise and number at least three")
+    if steps.size < 3 or not steps[-1] > steps[0]:
+        raise MeasureError("steps must number at least three and end above the first")
     lsb = (steps[-1] - steps[0]) / (steps.size - 1)
     return np.diff(steps) / lsb - 1
 

@@ -130,14 +130,22 @@ def figure(folder, run, name):
     return value
 
 
-def from_runs(folder, temp):
-    """Model parameters from the block runs in folder, one subfolder a run."""
-    log = pathlib.Path(folder) / "dnl" / "run.log"
+def read_legs(log):
+    """Legs and pedestal in A from a dnl run's log."""
     if not log.exists():
         raise MeasureError(f"{log}: missing run")
-    legs, pedestal = leg_currents(log.read_text())
+    try:
+        legs, pedestal = leg_currents(log.read_text())
+    except ValueError as error:
+        raise MeasureError(f"{log}: {error}") from None
     if not np.all(np.isfinite(legs)) or not math.isfinite(pedestal):
         raise MeasureError(f"{log}: a leg current is not a number")
+    return legs, pedestal
+
+
+def from_runs(folder, temp):
+    """Model parameters from the block runs in folder, one subfolder a run."""
+    legs, pedestal = read_legs(pathlib.Path(folder) / "dnl" / "run.log")
     leak = [figure(folder, f"leakage_{degrees}", "net_into_node_pa") * 1e-12
             for degrees in TEMPERATURES]
     model = Model(
@@ -155,6 +163,23 @@ def from_runs(folder, temp):
     if not 0 < model.node_cap < 1e-10 or not 0 <= model.delay < model.period:
         raise MeasureError("node capacitance or comparator delay out of range")
     return model
+
+
+# ---- Mismatch samples --------------------------------------------------
+
+def sample_arrays(folder, corner, count):
+    """Legs and pedestal of samples 1..count of a dnl run with mismatch."""
+    folder = pathlib.Path(folder)
+    found = len(list(folder.glob(f"{corner}_sample_*")))
+    if found != count:
+        raise MeasureError(f"{folder}: {found} samples at {corner}, expected {count}")
+    return [read_legs(folder / f"{corner}_sample_{sample}" / "run.log")
+            for sample in range(1, count + 1)]
+
+
+def on_arrays(model, arrays):
+    return [dataclasses.replace(model, legs=[float(leg) for leg in legs], pedestal=float(pedestal))
+            for legs, pedestal in arrays]
 
 
 # ---- Figures -----------------------------------------------------------
@@ -198,3 +223,15 @@ def input_noise_lsb(model, code=32):
     iph = code * model.unit
     volts = float(model.noise(np.array(code), iph))
     return volts * model.node_cap / ((model.period - model.delay) * model.unit)
+
+
+def spread_noise(models, rng, count=512):
+    """code_noise over several arrays, conversion i on array i modulo their number."""
+    iph = (np.arange(count) + 0.5) / count * (FULL_SCALE + 0.5) * models[0].unit
+    noisy = np.zeros(count, dtype=int)
+    clean = np.zeros(count, dtype=int)
+    for index, model in enumerate(models):
+        pick = slice(index, None, len(models))
+        noisy[pick] = model.convert(iph[pick], rng)
+        clean[pick] = model.convert(iph[pick])
+    return float(np.sqrt(np.mean((noisy - clean) ** 2))), iph, noisy

@@ -4,6 +4,7 @@
 
 import pathlib
 
+import numpy as np
 import pytest
 
 from lumen.dnl import leg_currents
@@ -35,3 +36,16 @@ def test_garbled_value_fails():
 def test_repeated_leg_fails():
     with pytest.raises(MeasureError):
         leg_currents(LOG + "leg0_pa = 7.9\n")
+
+
+def test_leg_one_unit_short_gives_missing_codes():
+    # leg1 equal to leg0 makes the x01 to x10 steps coincide
+    legs, pedestal = leg_currents(LOG.replace("leg1_pa = 15.875", "leg1_pa = 7.9375"))
+    dnl = array_dnl(legs, pedestal)
+    assert np.min(dnl) == pytest.approx(-1, abs=1e-9)
+    assert np.count_nonzero(np.isclose(dnl, -1, rtol=0, atol=1e-9)) == 16
+
+
+def test_leg_below_the_one_under_it_reads_below_minus_one():
+    legs, pedestal = leg_currents(LOG.replace("leg1_pa = 15.875", "leg1_pa = 3.96875"))
+    assert np.min(array_dnl(legs, pedestal)) < -1

@@ -126,4 +126,8 @@ def test_falling_or_unpaired_inputs_fail():
     with pytest.raises(MeasureError):
         transfer_steps([1, 2, 3], [0, 1])
     with pytest.raises(MeasureError):
-        dnl_from_steps([1, 3, 2, 4])
+        dnl_from_steps([4, 3, 2])
+
+
+def test_step_that_falls_back_reads_below_minus_one():
+    assert dnl_from_steps([1, 3, 2, 4]) == pytest.approx([1, -2, 1])

@@ -10,11 +10,14 @@ import numpy as np
 import pytest
 
 from lumen.measure import MeasureError
-from lumen.model import Model, code_noise, from_runs, linearity
+from lumen.model import (Model, code_noise, from_runs, linearity, on_arrays,
+                         sample_arrays)
 from lumen.model_bench import compose
+from lumen.transfer import figures
 
 CASES = pathlib.Path(__file__).parent / "cases"
 RUNS = CASES / "model_runs"
+SAMPLES = CASES / "model_dnl"
 UNIT = 508e-12 / 64
 CODES = np.arange(64)
 
@@ -162,6 +165,42 @@ def test_garbled_run_fails(tmp_path, run, old, new):
     log.write_text(log.read_text().replace(old, new))
     with pytest.raises((MeasureError, ValueError)):
         from_runs(tmp_path, 27)
+
+
+# ---- Mismatch samples --------------------------------------------------
+
+def test_samples_give_worst_and_median_dnl():
+    # sample 1 is ideal, 2 has the MSB a tenth high, 3 has leg2 half a unit
+    # short, which widens code 8 to 1.5 LSB
+    models = on_arrays(ideal(), sample_arrays(SAMPLES, "tt", 3))
+    values, *_ = figures(models, np.random.default_rng(1))
+    assert values["worst_dnl_sample"] == 3
+    assert values["dnl_lsb_worst"] == pytest.approx(1.5 / (61.5 / 62) - 1, abs=0.005)
+    assert values["dnl_lsb_median"] == pytest.approx(1.1 / (62.1 / 62) - 1, abs=0.005)
+    assert 0 < values["code_noise_lsb"] < 0.3
+
+
+def test_missing_sample_fails(tmp_path):
+    shutil.copytree(SAMPLES, tmp_path, dirs_exist_ok=True)
+    with pytest.raises(MeasureError):
+        sample_arrays(tmp_path, "tt", 4)
+    (tmp_path / "tt_sample_2" / "run.log").unlink()
+    with pytest.raises(MeasureError):
+        sample_arrays(tmp_path, "tt", 3)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("leg2_pa = 31.75", "leg2_pa = 31.7x"),
+    ("leg2_pa = 31.75", "leg2_pa = nan"),
+    ("leg4_pa = 127\n", ""),
+])
+def test_garbled_sample_fails(tmp_path, old, new):
+    shutil.copytree(SAMPLES, tmp_path, dirs_exist_ok=True)
+    log = tmp_path / "tt_sample_2" / "run.log"
+    assert log.read_text().count(old) == 1
+    log.write_text(log.read_text().replace(old, new))
+    with pytest.raises(MeasureError):
+        sample_arrays(tmp_path, "tt", 3)
 
 
 def test_deck_keeps_its_own_files_and_drops_listed_cells(tmp_path):
