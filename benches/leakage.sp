@@ -36,8 +36,9 @@ Xbias   vdd 0 nbias pbias  lumen_bias
 
 * ---- Load ----------------------------------------------------------------
 Xpd     node  0  photodiode  iph=0
-* the kit cell that lumen_sar puts on cmp, the flow's hold buffer
-Xhold   out 0 0 vdd vdd hold_out  sky130_fd_sc_hd__dlygate4sd3_1
+* the two kit cells that lumen_sar puts on cmp, each input on its active path
+Xflop   low out high 0 0 vdd vdd flop_q  sky130_fd_sc_hd__edfxtp_1
+Xoai    out low high 0 0 vdd vdd oai_out  sky130_fd_sc_hd__o21ai_0
 
 * ---- Measures ------------------------------------------------------------
 .control

@@ -305,10 +305,7 @@ OpenROAD flow are listed below with their fixes.
   1.108 ns, the worst a removal check of ``en`` at the synchroniser's
   ``RESET_B``, with the inputs' minimum delay of 0 counted from the tree's
   mean arrival. The flow inserted a ``dlygate4sd3_1`` on ``en`` and one on
-  ``cmp``. The clamp of ``out`` at the start of a reset cycle follows the
-  same clock edge through ``rst``, so the hold path on ``cmp`` is real and
-  no exception was added. The buffer is now the only cell on ``cmp``, and
-  ``offset``, ``leakage`` and ``loop`` load ``out`` with it.
+  ``cmp``, so the comparator drove a delay cell (section 1.19).
 - The flow's ``6_final.v`` leaves out the tap and fill cells. A hook after
   the final report writes ``6_final_cells.v`` with every cell. The kit's
   tap and fill subcircuits hold no devices, so the SPICE writer leaves them
@@ -362,8 +359,27 @@ while the routed logic drives ``rst_b`` from a ``dfrtp_1`` behind two
 bench now uses those cells with the routed netlist's loads on ``rst_b``.
 Under trapezoidal integration the run at ss then stopped with a timestep
 too small when ``out`` flipped at 3.95 ms, and KLU stopped it earlier, at
-0.14 ms. With gear integration it runs. At tt and ff, gear and trapezoidal
+0.14 ms. The cause was the hold buffer then on ``out`` (section 1.19), and
+the same deck without it runs under either rule. The bench keeps gear
+integration. At tt and ff, gear and trapezoidal
 integration gave offsets within 5 uV of each other (0.028 and 0.031 mV at
 tt, 0.069 and 0.064 mV at ff, nominal, ``signoff sim`` on commit 026273a
 with the changed deck). The injection at release reads +0.18 mV at tt,
 +0.15 mV at ff and +0.17 mV at ss.
+
+1.19 Hold buffer on the comparator output
+-----------------------------------------
+
+The hold buffer that the flow put on ``cmp`` uses ``pfet_01v8_hvt`` at
+w = 0.42 um, l = 0.5 um, whose ss model bin fails ngspice's model check
+(negative Dsub and Pclm, which ``signoff`` does not stop on). At ss the cell
+drew a flat 19.5 nA whatever its input, against 2.3 pA at tt, so the two
+buffers added about 39 nA to every ss conversion and ``offset`` read
+``load_current_na = 19.54`` at ss. The same buffer was what stopped the
+``offset`` run at ss under trapezoidal integration. ``cmp`` is the
+comparator's asynchronous decision and ``en`` enters a two-flop
+synchroniser, so neither has a hold relation to ``clk``, and a buffer
+cannot cure a flip of ``cmp`` near the closing edge. The SDC now cuts the
+hold checks from both inputs and keeps their setup checks. The flow
+inserts no buffer on them, ``cmp`` again drives the ``edfxtp_1`` and the
+``o21ai_0`` directly, and the benches load ``out`` with those two cells.

@@ -243,8 +243,8 @@ The findings and what now covers each are listed below.
        load ``out`` with.
      - minor
      - The flow takes the mapped netlist with its ports unbuffered. Its
-       hold repair put a ``dlygate4sd3_1`` on ``cmp`` (design note 1.16),
-       which is now the cell that the benches put on ``out``.
+       hold repair at first put a ``dlygate4sd3_1`` on ``cmp``, and the hold
+       checks from ``cmp`` and ``en`` are now cut (finding 24).
      - ``tests/test_sar.py`` checks the loads on ``out`` in ``offset``,
        ``leakage``, ``loop`` and ``noise`` against the routed netlist.
    * - 22
@@ -291,3 +291,39 @@ The finding is listed below.
        ``inv_1`` behind two ``clkbuf_2``, with the routed netlist's loads
        on ``rst_b`` (design note 1.18).
      - ``offset`` over 30 samples at every corner.
+
+5 Review of the routed logic
+============================
+
+The routed logic in the benches, with the flow's hold buffers on ``cmp``
+and ``en``, and the reset pair of ``offset`` driven by kit cells, were
+reviewed against the requirements alone. The reviewer ran small ngspice
+decks of the hold buffer and the ``offset`` deck at tt, ss and ff. The
+buffer's crowbar current (26 fC a flip at tt, 70 fC at ff, at most about
+70 pA on average), its delay against the node's slope at the closing edge,
+the hold of ``cmp`` against the clamp that ``rst`` causes, and the change
+of the offset between trapezoidal and gear integration (at most 4 uV)
+showed no fault. The finding is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - The hold buffer on ``cmp`` and ``en`` (``dlygate4sd3_1``) uses an
+       hvt PMOS bin whose ss model is invalid. At ss, 1.5 V and 0 C the
+       cell draws a flat 19.5 nA, so each ss conversion carried about
+       39 nA that silicon does not draw, and the ``offset`` run at ss
+       stopped on the flip of ``out`` under trapezoidal integration.
+     - minor
+     - The SDC cuts the hold checks from the asynchronous inputs ``cmp``
+       and ``en`` and keeps their setup checks, so the flow inserts no
+       buffer on them (design note 1.19). The benches load ``out`` with
+       the ``edfxtp_1`` and ``o21ai_0`` that ``cmp`` now drives.
+     - ``tests/test_sar.py`` on the routed netlist. ``supply`` and
+       ``offset`` at every corner.

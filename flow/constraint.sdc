@@ -25,3 +25,10 @@ set_input_delay  {*}$outside -max [expr {0.1 * $period}] $inputs
 set_input_delay  {*}$outside -min 0 $inputs
 set_output_delay {*}$outside -max [expr {0.1 * $period}] $outputs
 set_output_delay {*}$outside -min 0 $outputs
+
+# ---- Asynchronous inputs --------------------------------------------------
+# cmp is the comparator's decision, which can flip at any time in the
+# window, and en enters a two-flop synchroniser, so neither has a hold
+# relation to clk. Buffers that the hold repair put on them would sit on
+# the comparator's output, so their hold checks are cut. Setup stays timed.
+set_false_path -hold -from $inputs
