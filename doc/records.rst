@@ -340,6 +340,70 @@ by 3 us or less. The CPU times were taken with eight simulations sharing
 8 cores, and the same runs took about 40 % less on a lightly loaded
 machine.
 
+1.6 Datasheet plots and the model's transfer curve
+--------------------------------------------------
+
+The plots of the datasheet were made on commit 9b30b72 at tt, with the
+extracted core, the comparator and bias as schematics and the routed logic.
+``make datasheet`` ran the conversions and benches listed in the next
+table, and wrote ``doc/supply_current.png``, ``doc/startup.png`` and
+``doc/array_settling.png``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Figures
+   * - ``convert`` at 250 pA, 27 C, 1.5 / 1.7 / 1.8 / 1.9 V
+     - codes 32 / 31 / 31 / 31, supply 27.20 / 28.27 / 28.79 / 29.42 nA
+   * - ``convert`` at 250 pA, 1.8 V, 0 / 70 C
+     - codes 31 / 32, supply 26.62 / 32.66 nA
+   * - ``startup`` at ramps of 0.1 ms and 1 s
+     - 0.021 and 0 ms, bias 4.97 nA
+   * - ``settling`` (0.1 ms ramp)
+     - 46.9 ms to within 0.5 % of 512 pA
+
+250 pA is 31.496 LSB, so at 1.5 V and at 70 C the conversion reads 32,
+which is within the code rows but not the 31 that the point's ideal value
+rounds to, and ``signoff sim`` exits non-zero there.
+
+The ``settling`` bench was also run at ss and ff on commit 87b6725
+(``signoff sim``), with 52.6 ms to within 0.5 % of 509 pA at ss and
+42.6 ms to within 0.5 % of 511 pA at ff.
+
+``make transfer`` ran the ``model`` bench at tt and 30 mismatch samples of
+the ``dnl`` bench on commit 9b30b72, and wrote ``doc/transfer_curve.png``.
+The model's figures over the 30 arrays are listed in the next table. They
+come from the model, with array mismatch from the transistor samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Worst of 30 arrays
+     - Median
+   * - DNL
+     - 0.351 LSB
+     - 0.109 LSB
+   * - INL
+     - 0.179 LSB
+     - 0.091 LSB
+   * - Gain error
+     - 1.03 %
+     - 0.12 %
+   * - Offset
+     - 0.028 LSB
+     - 0.014 LSB
+
+The code noise is 0.476 LSB rms over 512 conversions spread over the 30
+arrays, and the input-referred noise is 0.285 LSB rms. Both rest on the
+``.noise`` estimates of the reset noise (699 uV) and the comparator's
+noise (17.6 uV). The worst DNL of the model, 0.351 LSB at the 31 to 32
+step of sample 27, equals the ``dnl`` bench's own figure for that sample.
+The model's gain error is taken from the span of its 62 code steps, and the
+``dnl`` bench's from the sum of the legs against 63 units, so the two
+differ.
+
 2 Run time
 ==========
 
