@@ -194,8 +194,8 @@ The findings and what now covers each are listed below.
      - The MIM has 18 um sides instead of 22.2 um (design note 1.10). The
        extracted node carries 1.35 pF with every leg on the dump and
        1.81 pF with the MSB leg on it, at tt.
-     - ``node_cap`` bench, printed at every corner in CI, and kept for
-       the model.
+     - ``node_cap`` bench, which the ``model`` bench runs at tt in CI
+       and fits the model to.
    * - 17
      - ``offset`` and ``dnl`` biased their comparator from 5 nA bench
        sources, so the corners did not move its bias, and every ``offset``

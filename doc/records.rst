@@ -438,6 +438,16 @@ The next table lists the measured run times on this machine, which has
      - 21.2 minutes wall, 149.7 CPU minutes
    * - the same CI run on commit 04579a8, alone
      - 23.2 minutes wall, 151.0 CPU minutes
+   * - whole CI run on commit bcdaf83 (routed logic, ``model`` and
+       ``logic`` benches, ``offset`` with the reset pair from kit cells,
+       alone, ``/usr/bin/time`` around ``.ci/run``)
+     - 62.7 minutes wall, 428.1 CPU minutes
+   * - the ``model`` bench in that run (eight conversions and nine block
+       runs on eight threads)
+     - 7.1 minutes wall
+   * - the ``model`` bench alone at tt (``signoff sim -j 1`` on commit
+       bcdaf83 with the documents of this record, ``/usr/bin/time``)
+     - 6.7 minutes wall, 42.0 CPU minutes
 
 The plan budgets 5 CPU minutes a conversion. At ``chgtol=1e-17`` a
 conversion takes 2.8 to 4.2 CPU minutes with every core busy, and about
@@ -447,3 +457,12 @@ took 149.7 CPU minutes. With the model's eight conversions counted at
 the 200 that the budget allows, or about 92 minutes on 2 cores against the
 120 allowed. CI was not run on 2 cores. The same commit's CPU time varied
 by a fifth between runs on this machine.
+
+The CI run of commit bcdaf83 took 62.7 minutes, more than twice the run of
+04579a8 and over the 30 minutes that CI aims at (``ci_time`` in
+``signoff/pending``). The 90 ``offset`` runs took about 3 CPU minutes each
+(146 s of ngspice user time for a nominal run at tt). They were not timed
+alone before their reset pair was driven by kit cells, but the CI run of
+04579a8 leaves at most about 0.9 CPU minutes a run for them once its 20
+conversions are taken out, so they make up most of the difference. Gear and trapezoidal integration took the same
+time on that run.

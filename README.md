@@ -16,13 +16,15 @@ round to nearest, and code 63 means 500 pA.
 The mirror array, its switches and the MIM (`lumen_core`) are drawn, pass
 DRC and LVS, and are simulated from their extracted netlist in every bench
 that holds them. The comparator and the bias are schematics with estimated
-wire loads, and the logic is the kit's own cell transistors. `signoff`
-calls such a figure "met on the schematic" because not every block is
-extracted. The model does not exist yet.
+wire loads. The logic is taken through the kit's stock OpenROAD flow, and
+the benches simulate its routed netlist as the kit's cell transistors, with
+the wire capacitance that the flow extracts. `signoff` calls such a figure
+"met on the schematic" because not every block is extracted. The
+datasheet is `doc/datasheet.rst`.
 
 The next table lists each row of the specification with its worst figure
 over the corners it runs at. All figures come from `signoff run` in the CI
-run of commit 5c13f8e, and the CI run of commit 04579a8 repeats them.
+run of commit bcdaf83.
 
 | Row | Limit | Worst figure | View | Where | Status |
 |---|---|---|---|---|---|
@@ -31,15 +33,18 @@ run of commit 5c13f8e, and the CI run of commit 04579a8 repeats them.
 | `function_typical` | codes 0, 21, 42, 63 exactly | all exact | extracted core | tt | met |
 | `dnl` | 0.5 LSB | 0.351 LSB | extracted core | tt, worst of 30 mismatch samples | met |
 | `gain_error` | reported only | 0.112 % | extracted core | tt | measured |
-| `offset` | ±1.3 mV | 0.613 mV | extracted core, schematic comparator | ff, worst of 30 mismatch samples | met |
+| `offset` | ±1.3 mV | −0.123 mV | extracted core, schematic comparator | ss, worst of 30 mismatch samples | met |
 | `autozero_stability` | at least 60° | 88.7° | extracted core, schematic comparator | ff | met |
 | `leakage` | 4 pA | 1.48 pA | extracted core | ss, 70 C | met |
-| `supply` | 100 nA | 28.5 nA | extracted core, schematic blocks | tt, 1.8 V, 250 pA | met |
-| `supply_stretch` | 50 nA | 28.5 nA | extracted core, schematic blocks | tt, 1.8 V, 250 pA | met |
+| `supply` | 100 nA | 28.8 nA | extracted core, schematic blocks, routed logic | tt, 1.8 V, 250 pA | met |
+| `supply_stretch` | 50 nA | 28.8 nA | extracted core, schematic blocks, routed logic | tt, 1.8 V, 250 pA | met |
 | `startup` | 1 ms | 0.032 ms | schematic | ss, 0.1 ms ramp | met |
-| `model_agreement` | 1 LSB | none | | | pending, no model yet |
-| `logic_bench`, `logic_reset` | 0 | none | | | pending, no signoff bench yet |
-| slack, route and antenna rows | | none | | | pending, no flow yet |
+| `model_agreement` | 1 LSB | 0 LSB | model against extracted core | tt, eight currents | met |
+| `logic_bench` | 0 failures | 0 | RTL and mapped netlist (Icarus) | | met |
+| `logic_reset` | 0 unknown outputs | 0 | RTL and mapped netlist (Icarus) | | met |
+| `setup_slack_slow`, `setup_slack_fast` | at least 0 | 449 995 ns | routed logic | slow and fast Liberty, 5 % derate | met |
+| `hold_slack_slow`, `hold_slack_fast` | at least 0 | 0.122 ns | routed logic | slow and fast Liberty, 5 % derate | met |
+| `route_violations`, `antenna_violations` | 0 | 0, 0 | routed logic | | met |
 
 The codes at the test currents of 16, 100, 250 and 480 pA, for ideal
 values of 2.02, 12.60, 31.50 and 60.47 LSB, are listed in the next table
@@ -47,46 +52,54 @@ with the supply current at 250 pA.
 
 | Corner | Codes | Supply current at 250 pA |
 |---|---|---|
-| tt (1.8 V, 27 C) | 2, 13, 31, 60 | 28.5 nA |
-| ss (1.5 V, 0 C) | 2, 13, 32, 60 | 22.5 nA |
-| ff (1.9 V, 70 C) | 2, 13, 32, 61 | 39.4 nA |
+| tt (1.8 V, 27 C) | 2, 13, 31, 60 | 28.8 nA |
+| ss (1.5 V, 0 C) | 2, 13, 32, 60 | 22.7 nA |
+| ff (1.9 V, 70 C) | 2, 13, 32, 61 | 39.8 nA |
 
 The 250 and 480 pA points lie within 0.03 LSB of a rounding step, so either
 neighbouring code is within the row. The extracted leakage includes about
 0.76 pA that the extraction adds to the node's junctions (design note
-1.12).
+1.12). The model's transfer curve over 30 mismatch samples of the array
+gives a worst DNL of 0.351 LSB, a worst INL of 0.179 LSB and a code noise
+of 0.48 LSB rms, the noise from `.noise` estimates (`doc/records.rst`).
 
 The drawn core (figure below, from `make picture`) covers 45 549 um²,
-from `lumen_core.area_um2` of the same run. Area is reported only. The
-crossing runs of the ranges, the headroom of the legs and the simulator
-accuracy are recorded in `doc/records.rst`.
+from `lumen_core.area_um2` of the same run, and the routed logic's die
+covers 2580 um². Area is reported only. The crossing runs of the ranges,
+the headroom of the legs, the simulator accuracy and the datasheet's runs
+are recorded in `doc/records.rst`.
 
 ![Layout of lumen_core](doc/lumen_core_layout.png)
 
-The planted fault `sel0_low` is not caught on the extracted core, because
-a floating leg couples most of its current into its neighbours' tracks
-(design note 1.14). It stays in `signoff/pending` as a listed miss. Open
-items stand in `signoff/pending`, which CI prints. Only SIGNOFF PASS is
-signed off, and this release does not reach it.
+Four planted faults are caught: the removed bias start-up (`startup`),
+leg 4's selects swapped in the steering table that the netlist and the
+layout share (`leakage`), the code register loading one edge late
+(`logic_bench`) and, in the core's own configuration, a pedestal drain cut
+in the layout (`lvs`). The fault `sel0_low` is not caught on the extracted
+core, because a floating leg couples most of its current into its
+neighbours' tracks (design note 1.14). It stays in `signoff/pending` as a
+listed miss. Open items stand in `signoff/pending`, which CI prints. Only
+SIGNOFF PASS is signed off, and this release does not reach it.
 
 ## 2 Set-up and use
 
 The project needs the tools of this machine's image on `PATH` (ngspice,
-Yosys with `read_slang`, Icarus Verilog, GNU make and Python 3.11) and the
-SKY130 PDK under `$PDK_ROOT`. Sign-off is done by `signoff`, a tool that the
+Yosys with `read_slang`, Icarus Verilog, OpenROAD with its flow scripts
+under `$FLOW_HOME`, KLayout, GNU make and Python 3.11) and the SKY130 PDK
+under `$PDK_ROOT`. Sign-off is done by `signoff`, a tool that the
 project needs and does not contain. The last line of `signoff run` is the
 verdict, and only SIGNOFF PASS is signed off.
 
 Two commands do all the set-up on a fresh machine. The first installs the
-Python packages, builds the array netlist, the core's GDS and the mapped
-logic, and runs one conversion of the whole circuit at tt and 250 pA, which
-prints its code.
+Python packages, builds the array netlist, the core's GDS, the mapped
+logic and its routed netlist from the OpenROAD flow, and runs one
+conversion of the whole circuit at tt and 250 pA, which prints its code.
 
     make convert
 
-The second runs the tests: the measurement code, the Icarus testbench of the
-logic on the RTL and on the mapped netlist, and the check that the block
-benches load the comparator as the logic does.
+The second runs the tests: the measurement code, the model, the Icarus
+testbench of the logic on the RTL and on the mapped netlist, and the check
+that the block benches load the comparator as the routed logic does.
 
     make test
 
@@ -104,20 +117,24 @@ The following table lists where each part lives.
 |---|---|
 | `circuits/` | hand-written SPICE of each block, and `gen_core.py`, which writes `lumen_core.spice` |
 | `rtl/` | `lumen_sar.sv` and its Yosys script |
-| `scripts/sar_netlist.py` | writes the mapped logic as the SPICE subcircuit `lumen_sar` under `build/` |
+| `scripts/sar_netlist.py` | writes the mapped or routed logic as the SPICE subcircuit `lumen_sar` under `build/` |
+| `flow/` | settings, constraints and hooks of the OpenROAD flow of the logic (`make flow`) |
 | `layout/` | `lumen_core.py`, the gdstk script that draws the core, and its picture script |
 | `benches/` | ngspice decks of the rows |
-| `lumen/` | measurement code of the benches |
+| `lumen/` | measurement code of the benches, the behavioural model (`model.py`) and the plots |
 | `sizing/` | gm/ID sweeps (`make gmid`) |
 | `signoff/` | configurations, locked limits and the pending list |
 | `checks/` | configuration of the crossing runs (`make crossings`), which CI does not run |
 | `tests/` | pytest tests, the logic testbench, cases and planted faults |
-| `doc/` | design review, design notes and run records |
+| `doc/` | datasheet, design review, design notes and run records |
 
 ## 4 Run time
 
 On this machine (8 cores), one conversion takes 2.8 to 4.2 CPU minutes at
 the project's `chgtol=1e-17`, which `make chgtol` proved against
-`chgtol=1e-19` on every row's conversion. The CI runs of commits 5c13f8e
-and 04579a8 took 21.2 and 23.2 minutes, with 149.7 and 151.0 CPU minutes
-(`doc/records.rst`).
+`chgtol=1e-19` on every row's conversion. The CI run of commit bcdaf83 took
+62.7 minutes and 428 CPU minutes, against the 30 minutes that CI aims at,
+so `ci_time` stands in `signoff/pending`. Most of it goes to the 90
+`offset` runs, about 3 CPU minutes each since the reset pair is driven by
+kit cells. The `model` bench took 7.1 minutes in that run, and 42.0 CPU
+minutes when run alone (`doc/records.rst`).
