@@ -85,11 +85,54 @@ def test_load_check_sees_a_missing_cell():
 
 # ---- Extracted wire capacitance -------------------------------------------
 
-SPEF = ROOT / "tests/cases/wire_caps.spef"
+# two routed nets with known total capacitance, in the flow's SPEF form
+SPEF = r"""*SPEF "ieee 1481-1999"
+*DESIGN "lumen_sar"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER []
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+
+*NAME_MAP
+*1 cmp
+*2 enable_sync\[0\]
+*3 _64_
+*4 _92_
+
+*PORTS
+cmp I
+
+*D_NET *1 0.000606
+*CONN
+*P cmp I
+*I *3:A1 I *D sky130_fd_sc_hd__o21ai_0
+*CAP
+1 cmp 0.0003
+2 *3:A1 0.000306
+*RES
+1 cmp *3:A1 12.5
+*END
+
+*D_NET *2 0.0012425
+*CONN
+*I *4:D I *D sky130_fd_sc_hd__dfrtp_1
+*CAP
+1 *4:D 0.0012425
+*END
+"""
 
 
-def test_spef_gives_each_net_its_total_in_ff():
-    caps = load_netlist_script().read_spef(SPEF)
+@pytest.fixture
+def spef(tmp_path):
+    path = tmp_path / "wire_caps.spef"
+    path.write_text(SPEF)
+    return path
+
+
+def test_spef_gives_each_net_its_total_in_ff(spef):
+    caps = load_netlist_script().read_spef(spef)
     assert caps.keys() == {"cmp", "enable_sync[0]"}
     assert caps["cmp"] == pytest.approx(0.606)
     assert caps["enable_sync[0]"] == pytest.approx(1.2425)
@@ -100,7 +143,7 @@ def test_spef_gives_each_net_its_total_in_ff():
 def test_garbled_spef_fails(tmp_path, change):
     script = load_netlist_script()
     garbled = tmp_path / "garbled.spef"
-    garbled.write_text(SPEF.read_text().replace(*change))
+    garbled.write_text(SPEF.replace(*change))
     with pytest.raises(script.NetlistError):
         script.read_spef(garbled)
 
