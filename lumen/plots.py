@@ -76,11 +76,11 @@ def run_folder(runs, bench, corner, name, value):
     raise MeasureError(f"{runs}: no {bench} run at {corner} {name}={value:g}")
 
 
-def caption(axes_figure, text, corner):
+def finish(axes_figure, title, text, corner, bottom, path):
+    """Title, caption with the view and corner, layout above it, and save."""
+    axes_figure.suptitle(title, fontsize=10)
     axes_figure.text(0.5, 0.01, text.format(corner=corner), ha="center", va="bottom", fontsize=7.5)
-
-
-def save(axes_figure, path):
+    axes_figure.tight_layout(rect=(0, bottom, 1, 1))
     axes_figure.savefig(path, dpi=100)
     plt.close(axes_figure)
 
@@ -121,10 +121,8 @@ def supply(arguments):
     for axes in (left, right):
         axes.grid(alpha=0.3)
     left.set_ylim(0, 1.2 * max(current for *_, current in rows))
-    plot.suptitle(f"Average supply current while converting 250 pA, {corner}", fontsize=10)
-    caption(plot, SUPPLY_CAPTION, corner)
-    plot.tight_layout(rect=(0, 0.05, 1, 1))
-    save(plot, arguments.png)
+    finish(plot, f"Average supply current while converting 250 pA, {corner}",
+           SUPPLY_CAPTION, corner, 0.05, arguments.png)
 
     lines = header(arguments.command, corner)
     lines.append(f"{'vdd_v':>6} {'temp_c':>7} {'code':>5} {'supply_na':>10}")
@@ -166,10 +164,8 @@ def startup(arguments):
         supply_axes.plot(time[shown] * scale, traces["v(vdd)"][shown], color="#b05a2a", lw=0.8)
         supply_axes.set_ylabel("vdd (V)", color="#b05a2a")
 
-    plot.suptitle(f"Bias start-up on a supply ramp, {corner}", fontsize=10)
-    caption(plot, STARTUP_CAPTION, corner)
-    plot.tight_layout(rect=(0, 0.05, 1, 1))
-    save(plot, arguments.png)
+    finish(plot, f"Bias start-up on a supply ramp, {corner}",
+           STARTUP_CAPTION, corner, 0.05, arguments.png)
     return lines
 
 
@@ -205,10 +201,8 @@ def settling(arguments):
     for axes in (upper, lower):
         axes.grid(alpha=0.3)
 
-    plot.suptitle(f"Array settling after power-up, 0.1 ms ramp, {corner}", fontsize=10)
-    caption(plot, SETTLING_CAPTION, corner)
-    plot.tight_layout(rect=(0, 0.04, 1, 1))
-    save(plot, arguments.png)
+    finish(plot, f"Array settling after power-up, 0.1 ms ramp, {corner}",
+           SETTLING_CAPTION, corner, 0.04, arguments.png)
 
     lines = header(arguments.command, corner)
     lines.append(f"{'idump_final_pa':>14} {'settle_ms':>10}")
